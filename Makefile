@@ -14,15 +14,56 @@ XSCHEM   := xschem -n -s -q -x --rcfile cells/xschemrc
 all: build
 	signoff sim signoff/capwake.toml wake --corner tt
 
-build: netlist osdi sim
+build: netlist osdi sim layout
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) build/netlist/midsupply_probe.spice build/netlist/capwake_core.spice
 
 # xschem exits 1 with no netlist when HOME has no .xschem folder
 build/netlist/%.spice: cells/%.sch cells/%.sym cells/xschemrc
 	@mkdir -p $(@D) $(HOME)/.xschem
 	$(XSCHEM) -o $(abspath $(@D)) -N $(@F) $<
 	@grep -q '^\.subckt $*' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+# The stability bench reads the midsupply loops on this copy, with Tian
+# probes in the vcm amplifier's feedback input and the replica amplifier's
+# output (the drains of ML2 and ML4).
+build/netlist/midsupply_probe.spice: build/netlist/midsupply.spice
+	sed -e 's/^\.subckt midsupply /.subckt midsupply_probe /' \
+	    -e 's/^XM2 drive vcm /XM2 drive vcm_sense /' \
+	    -e 's/^XML2 control vcm /XML2 control_out vcm /' \
+	    -e 's/^XML4 control replica_mirror /XML4 control_out replica_mirror /' \
+	    -e 's/^\.ends/vprobe1 vcm_sense vcm dc 0 ac 0\niprobe1 0 vcm_sense dc 0 ac 0\nvprobe2 control control_out dc 0 ac 0\niprobe2 0 control dc 0 ac 0\n.ends/' \
+	    $< > $@.tmp
+	@test $$(grep -c -e '^\.subckt midsupply_probe ' -e '^XM2 drive vcm_sense ' \
+	    -e '^XML2 control_out vcm ' -e '^XML4 control_out replica_mirror ' $@.tmp) = 4 \
+	    || { echo "no probe break found in $<"; rm -f $@.tmp; exit 1; }
+	@mv $@.tmp $@
+
+# LVS schematic of the drawn core: the wire-load estimates are left out,
+# because the extraction brings the real wiring.
+build/netlist/capwake_core.spice: spice/capwake_core.spice build/netlist/opamp.spice build/netlist/cmos_switch.spice
+	grep -h -v -i cparasitic $^ > $@
+
+# ----------------------------------------------------------------------------
+# Layout of the core
+# ----------------------------------------------------------------------------
+
+.PHONY: layout layout-png
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/capwake_core.gds
+
+# Magic starts from an empty folder, so that no stale cell is read back.
+build/layout/capwake_core.gds: layout/capwake_core.tcl layout/extblock.py
+	@rm -rf $(@D) && mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) < /dev/null > magic.log 2>&1
+	@test -s $@ || { tail -5 $(@D)/magic.log; exit 1; }
+	klayout -zz -r layout/extblock.py -rd source=$@ -rd target=$@
+
+# doc/capwake_core.png is committed; this target redraws it
+layout-png: build/layout/capwake_core.gds layout/render.py
+	KLAYOUT_PATH=$(PDK_ROOT)/$(PDK)/libs.tech/klayout klayout -zz -r layout/render.py \
+	    -rd gds=$< -rd png=doc/capwake_core.png
 
 # ----------------------------------------------------------------------------
 # Sensor model
@@ -57,7 +98,12 @@ logic: build/sim/sequencer_tb
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+# every configuration runs whole, even after one has failed
 test: build
 	python3 -m pytest -q tests
-	@status=0; signoff run signoff/capwake.toml || status=$$?; \
+	@status=0; for config in $(CONFIGS); do \
+	    signoff run $$config || status=1; \
+	done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status

@@ -8,35 +8,53 @@
 
 .param twake  = 2u
 .param tsleep = 1
-.param tavg   = 5u
+.param tavg   = 2u
 
 .include $ROOT/spice/capwake_core.spice
 .include $ROOT/spice/capwake.spice
 .include $ROOT/benches/fixture.inc
 
+* ----------------------------------------------------------------------------
+* Windows
+* ----------------------------------------------------------------------------
+
+* Both rows run at the typical corner alone, so the windows follow Rf·Cf
+* there. The precharged output starts at Vdd/2 and only the offset (within
+* 20 mV) settles, to 0.5 mV; the shift of up to 15 mV then settles to 0.3 mV.
+.param tau_typical = 7.2u
+.param stop_base   = {tstart + 4.5*tau_typical}
+.param stop_stray  = {stop_base + 5*tau_typical}
+
+* ----------------------------------------------------------------------------
+* Sensor and stray
+* ----------------------------------------------------------------------------
+
 * Cx = 2.5 pF
 vctl     ctl 0   0
 
-* 10 pF on sense from 40 us, waiting at mid-supply until then
+* 10 pF on sense from stop_base, waiting at mid-supply until then. It starts
+* there too, because its 10 MOhm wait takes 100 us to charge it.
 vhalf         half 0      {vdd/2}
-cstray_sense  sense_stray 0   10p
+cstray_sense  sense_stray 0   10p   ic={vdd/2}
 rsense_wait   sense_stray half   10meg
 ssense        sense sense_stray sense_on 0   stray_switch
-vsense_on     sense_on 0   pwl(0 0 40u 0 40.01u 1)
+vsense_on     sense_on 0   pwl(0 0 {stop_base} 0 {stop_base+10n} 1)
 .model stray_switch sw(vt=0.5 vh=0.1 ron=10 roff=1e12)
 
 .csparam p_vdd={vdd}
 .csparam p_tavg={tavg}
+.csparam p_stop_base={stop_base}
+.csparam p_stop_stray={stop_stray}
 
 .control
 set num_threads=1
 save out
-tran 2n 60u 0 20n uic
+tran 2n $&p_stop_stray 0 20n uic
 
 let vdd = 0*time + p_vdd
 let tavg = 0*time + p_tavg
-let stop_base = 0*time + 40u
-let stop_stray = 0*time + 60u
+let stop_base = 0*time + p_stop_base
+let stop_stray = 0*time + p_stop_stray
 set wr_singlescale
 set wr_vecnames
 wrdata baseline.dat out vdd tavg stop_base stop_stray

@@ -8,10 +8,17 @@
 
 * Every run starts from a power-on ramp with the initial conditions at zero,
 * because the latches of the level shifters and the phase generator leave
-* ngspice's operating point without a solution.
-vavdd    avdd 0      pwl(0 0 1u {vdd})
-vdvdd    dvdd 0      pwl(0 0 1u {vddl})
-vbench   bench_vdd 0 pwl(0 0 1u {vdd})
+* ngspice's operating point without a solution. The 1.2 V supply comes up
+* first, so the level shifters follow their inputs while avdd rises instead of
+* resolving from a metastable start.
+vavdd    avdd 0      pwl(0 0 0.5u 0 1.5u {vdd})
+vdvdd    dvdd 0      pwl(0 0 0.5u {vddl})
+vbench   bench_vdd 0 pwl(0 0 0.5u 0 1.5u {vdd})
+
+* Rf·Cf at its slowest corner (ss, res and cap wcs, 125 C) with Cf = 60 pF;
+* every settling window of the whole-macro benches is a multiple of it
+.param tau    = 8.9u
+.param tstart = {twake + 11u}
 
 * ----------------------------------------------------------------------------
 * Bias source, a PMOS mirror that stays on in sleep
@@ -23,8 +30,7 @@ ibref    bench_gate 0 10u
 xbref    bench_gate bench_gate bench_vdd bench_vdd sg13_hv_pmos w=4u l=2u ng=1 m=1
 xbout    ibias bench_gate avdd avdd                sg13_hv_pmos w=4u l=2u ng=1 m=1
 
-* The gate line alone stopped ngspice with "timestep too small", so it is
-* decoupled as a real mirror's gate line would be.
+* gate line decoupling of a real mirror
 cbench   bench_gate bench_vdd  2p
 
 * ----------------------------------------------------------------------------

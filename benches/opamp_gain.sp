@@ -3,6 +3,8 @@
 * opamp_gain.sp    Opamp A0 across the output swing, TIA load
 * ----------------------------------------------------------------------------
 
+.include $ROOT/build/netlist/opamp.spice
+
 * ----------------------------------------------------------------------------
 * Supplies and bias
 * ----------------------------------------------------------------------------
@@ -23,11 +25,11 @@ xbout    ibias bias_gate 0 0       sg13_hv_nmos w=4u l=2u ng=1 m=1
 
 xamp     avdd 0 inp inn out ibias en enb   opamp
 
-* Rf to the TIA's virtual ground and R1 of the subtracter to its own
+* Rf and Cf to the TIA's virtual ground and R1 of the subtracter to its own
 xrf      out vcm 0    rppd w=1u l=466.8u b=0 m=1
+xcf      out vcm      cap_cmim w=70.7u l=70.7u m=8
 xr1a     out r1_mid 0 rppd w=1u l=773.6u b=0 m=1
 xr1b     r1_mid vcm 0 rppd w=1u l=773.6u b=0 m=1
-cload    out 0        5p
 
 * ----------------------------------------------------------------------------
 * DC loop and AC drive
@@ -47,6 +49,14 @@ set num_threads=1
 save out inp
 
 let half = vdd/2
+
+* Input offset, read as a follower: with vshift at zero the DC loop ties inn
+* to out, so out - vcm is the offset referred to the input.
+op
+let offset = (v(out) - half)*1e3
+echo "offset_mv = $&offset"
+destroy all
+
 let low = 0.3
 let high = vdd - 0.3
 let step = 0.05

@@ -83,143 +83,53 @@ xsub     avdd 0 in1 in2 vcm sub_out ib_sub en enb pre preb subtractor
 csub     sub_out 0    5p
 
 * ----------------------------------------------------------------------------
-* Midsupply bias, from the bench mirror through the bias cell
+* Midsupply bias, from the bench mirror through a bias cell for each copy
 * ----------------------------------------------------------------------------
 
 vbench   bench_vdd 0    {vdd}
 ibref    bench_gate 0   10u
 xbref    bench_gate bench_gate bench_vdd bench_vdd   sg13_hv_pmos w=4u l=2u ng=1 m=1
-xbout    mid_ibias bench_gate avdd avdd              sg13_hv_pmos w=4u l=2u ng=1 m=1
+cbench   bench_gate bench_vdd   2p
+xbout1   ibias_cell bench_gate avdd avdd             sg13_hv_pmos w=4u l=2u ng=1 m=1
+xbout2   ibias_copy bench_gate avdd avdd             sg13_hv_pmos w=4u l=2u ng=1 m=1
 
 vhigh    high 0         {vdd}
 vlow     low 0          0
 
-xbias    avdd 0 mid_ibias high low ib_cell ib_copy ib_spare1 ib_spare2   bias
-vspare1  ib_spare1 avdd 0
-vspare2  ib_spare2 avdd 0
+xbias1   avdd 0 ibias_cell high low tia1_cell tia2_cell sub_cell ib_cell   bias
+xbias2   avdd 0 ibias_copy high low tia1_copy tia2_copy sub_copy ib_copy   bias
 
 * ----------------------------------------------------------------------------
-* Plate load as in phase 2, and vcm load
+* Loads of the midsupply: core held in phase 2, sensor, subtracter
 * ----------------------------------------------------------------------------
 
-* S2 and S4, transmission gates of about 1 kOhm at avdd/2
-.subckt plate_gate a b on onb avdd vss
-xn       a on b vss     sg13_hv_nmos w=6u l=0.45u ng=1 m=1
-xp       a onb b avdd   sg13_hv_pmos w=12u l=0.4u ng=1 m=1
-.ends
-
-* S1 to avdd and S3 to vss in phase 1, S2 and S4 to vcmx in phase 2, Cs on
-* ref. The sense node is the TIA virtual ground behind its 1 kOhm switch.
-.subckt plates vcmx exc sense p1d p1db p2d p2db avdd vss
-xs1      exc p1db avdd avdd                sg13_hv_pmos w=20u l=0.4u ng=1 m=1
-xs2      exc vcmx p2d p2db avdd vss        plate_gate
-xs3      ref p1d vss vss                   sg13_hv_nmos w=8u l=0.45u ng=1 m=1
-xs4      ref vcmx p2d p2db avdd vss        plate_gate
-xcs      ref sense                         cap_cmim w=40.8u l=40.8u m=1
-.ends
-
-* Two TIA input gates and the subtracter leg (R2 with C2, then R1 to TIA2)
-.subckt vcm_load vcm tia2_out vss
-cgates   vcm vss        0.5p
-rleg2    vcm leg        200k
-cleg     vcm leg        16p
-rleg1    leg tia2_out   400k
-.ends
+.include $ROOT/benches/plates.inc
 
 * ----------------------------------------------------------------------------
 * Probe copy of the midsupply netlist
 * ----------------------------------------------------------------------------
 
-* The copy differs from the cell only in the two breaks, each with a Tian
-* probe at zero. Refresh it from build/netlist/midsupply.spice after a
-* schematic change, or the check in .control withholds the margin.
-.subckt midsupply_probe avdd vss vcm vcmx ibias en enb
-XMB     ibias ibias avdd avdd sg13_hv_pmos w=8u l=1u ng=1 m=1
-XMBN    nbias ibias avdd avdd sg13_hv_pmos w=8u l=1u ng=1 m=1
-XMNB    nbias nbias vss vss sg13_hv_nmos w=8u l=1u ng=1 m=1
-XMDS    divider_top enb avdd avdd sg13_hv_pmos w=20u l=0.4u ng=1 m=1
-XRT     divider_top vref vss rhigh w=0.5u l=338u m=1 b=0
-XRB     vref vss vss rhigh w=0.5u l=338u m=1 b=0
-XCREF   vref vss cap_cmim w=18.3u l=18.3u m=1
-XMT     tail ibias avdd avdd sg13_hv_pmos w=8u l=1u ng=1 m=1
-XM1     mirror vref tail tail sg13_hv_pmos w=40u l=2u ng=4 m=1
-XM2     drive vcm_sense tail tail sg13_hv_pmos w=40u l=2u ng=4 m=1
-XM3     mirror mirror vss vss sg13_hv_nmos w=8u l=8u ng=1 m=1
-XM4     drive mirror vss vss sg13_hv_nmos w=8u l=8u ng=1 m=1
-XCC     drive vss cap_cmim w=103.3u l=103.3u m=1
-XMFS    vcm ibias avdd avdd sg13_hv_pmos w=8u l=1u ng=1 m=4
-XMF     vss drive vcm vcm sg13_hv_pmos w=20u l=0.5u ng=2 m=4
-XCD     vcm vss cap_cmim w=115.5u l=115.5u m=1
-XML0    replica_tail nbias vss vss sg13_hv_nmos w=8u l=1u ng=1 m=1
-XML1    replica_mirror replica replica_tail vss sg13_hv_nmos w=40u l=4u ng=4 m=1
-XML2    control_out vcm replica_tail vss sg13_hv_nmos w=40u l=4u ng=4 m=1
-XML3    replica_mirror replica_mirror avdd avdd sg13_hv_pmos w=8u l=2u ng=1 m=1
-XML4    control_out replica_mirror avdd avdd sg13_hv_pmos w=8u l=2u ng=1 m=1
-XCP     control avdd cap_cmim w=36.5u l=36.5u m=1
-XMSA    gate_n control avdd avdd sg13_hv_pmos w=8u l=1u ng=1 m=1
-XMDNA   gate_n gate_n vcm vss sg13_hv_nmos w=40u l=1u ng=4 m=1
-XMDPA   gate_p_diode gate_p_diode vcm vcm sg13_hv_pmos w=20u l=0.5u ng=2 m=1
-XMNSA   gate_p_diode nbias vss vss sg13_hv_nmos w=8u l=1u ng=1 m=1
-XMGSA   gate_p_diode en gate_p vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
-XCGN    gate_n vss cap_cmim w=63.2u l=63.2u m=1
-XCGP    gate_p vss cap_cmim w=63.2u l=63.2u m=1
-XMSB    replica_gate_n control avdd avdd sg13_hv_pmos w=8u l=1u ng=1 m=1
-XMDNB   replica_gate_n replica_gate_n vcm vss sg13_hv_nmos w=40u l=1u ng=4 m=1
-XMDPB   replica_gate_p_diode replica_gate_p_diode vcm vcm sg13_hv_pmos w=20u l=0.5u ng=2 m=1
-XMNSB   replica_gate_p_diode nbias vss vss sg13_hv_nmos w=8u l=1u ng=1 m=1
-XMGSB   replica_gate_p_diode en replica_gate_p vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
-XMRN    avdd replica_gate_n replica vss sg13_hv_nmos w=40u l=1u ng=4 m=1
-XMRP    vss replica_gate_p replica replica sg13_hv_pmos w=20u l=0.5u ng=2 m=1
-XCR     replica vss cap_cmim w=18.3u l=18.3u m=1
-XMON    avdd gate_n vcmx vss sg13_hv_nmos w=40u l=1u ng=4 m=8
-XMOP    vss gate_p vcmx vcmx sg13_hv_pmos w=20u l=0.5u ng=2 m=8
-XCX     vcmx vss cap_cmim w=100.0u l=100.0u m=1
-XMC1    ibias en avdd avdd sg13_hv_pmos w=1u l=0.4u ng=1 m=1
-XMC2    nbias enb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
-XMC3    mirror enb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
-XMC4    drive enb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
-XMC5    replica_mirror en avdd avdd sg13_hv_pmos w=1u l=0.4u ng=1 m=1
-XMC6    control en avdd avdd sg13_hv_pmos w=1u l=0.4u ng=1 m=1
-XMC7    gate_n enb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
-XMC8    gate_p en avdd avdd sg13_hv_pmos w=1u l=0.4u ng=1 m=1
-XMC9    replica_gate_n enb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 m=1
-XMC10   replica_gate_p en avdd avdd sg13_hv_pmos w=1u l=0.4u ng=1 m=1
-XCW1    vcm vss cparasitic C=20f
-XCW2    vcmx vss cparasitic C=20f
-XCW3    vref vss cparasitic C=5f
-XCW4    drive vss cparasitic C=5f
-XCW5    control vss cparasitic C=5f
-XCW6    gate_n vss cparasitic C=10f
-XCW7    gate_p vss cparasitic C=10f
-XCW8    replica vss cparasitic C=5f
-XCW9    ibias vss cparasitic C=10f
-vprobe1 vcm_sense vcm         dc 0 ac 0
-iprobe1 0 vcm_sense           dc 0 ac 0
-vprobe2 control control_out   dc 0 ac 0
-iprobe2 0 control             dc 0 ac 0
-.ends
+* The build writes the copy from the cell's netlist, with the vcm amplifier's
+* feedback input and the replica amplifier's output each broken by a Tian
+* probe at zero.
+.include $ROOT/build/netlist/midsupply_probe.spice
 
 * ----------------------------------------------------------------------------
 * Midsupply cell and its probe copy, plates held as in phase 2
 * ----------------------------------------------------------------------------
 
-xmid_cell     avdd 0 vcm_cell vcmx_cell ib_cell high low                 midsupply
-xplate_cell   vcmx_cell exc_cell sense_cell low high high low avdd 0     plates
-cx_cell       exc_cell sense_cell     5p
-cstray_cell   exc_cell 0              10p
-rtia_cell     sense_cell tia_cell     1k
-vtia_cell     tia_cell 0              {vdd/2}
-xvcm_cell     vcm_cell tia_cell 0     vcm_load
+* pins from en to p2db: en enb pre preb p1 p1b p1d p1db p2 p2b p2d p2db
+xmid_cell     avdd 0 vcm_cell vcmx_cell ib_cell high low          midsupply
+xload_cell    avdd 0 vcm_cell vcmx_cell tia1_cell tia2_cell sub_cell
++             high low low high low high low high high low high low
++             out1_cell out2_cell out_cell                         midsupply_load cx=5p cstray=10p
 itest_cell    0 vcm_cell              dc 0 ac 0
 itestx_cell   0 vcmx_cell             dc 0 ac 0
 
-xmid_copy     avdd 0 vcm_copy vcmx_copy ib_copy high low                 midsupply_probe
-xplate_copy   vcmx_copy exc_copy sense_copy low high high low avdd 0     plates
-cx_copy       exc_copy sense_copy     5p
-cstray_copy   exc_copy 0              10p
-rtia_copy     sense_copy tia_copy     1k
-vtia_copy     tia_copy 0              {vdd/2}
-xvcm_copy     vcm_copy tia_copy 0     vcm_load
+xmid_copy     avdd 0 vcm_copy vcmx_copy ib_copy high low          midsupply_probe
+xload_copy    avdd 0 vcm_copy vcmx_copy tia1_copy tia2_copy sub_copy
++             high low low high low high low high high low high low
++             out1_copy out2_copy out_copy                         midsupply_load cx=5p cstray=10p
 itest_copy    0 vcm_copy              dc 0 ac 0
 itestx_copy   0 vcmx_copy             dc 0 ac 0
 
@@ -269,9 +179,8 @@ foreach state 1 2 3
     alter vp2d dc = $&on
     alter vp2db dc = 0
   end
+  * precharge holds p2d alone, and S7 parks the sense node on vcm
   if $state = 3
-    alter vp2 dc = $&on
-    alter vp2b dc = 0
     alter vp2d dc = $&on
     alter vp2db dc = 0
     alter vpre dc = $&on
@@ -280,7 +189,8 @@ foreach state 1 2 3
   foreach level -1 0 1
     let current = $level*swing/rf
     alter isense dc = $&current
-    ac dec 40 1k 100meg
+    * a TIA with its input switch open crosses near 110 MHz at slow_cold
+    ac dec 40 1k 1g
     foreach node tia1 tia2
       let loop = v(xcore.$node)/(v(vcm) - v(xcore.$node))
       let loop_db = db(loop)

@@ -3,6 +3,9 @@
 * startup.sp    Bias and Vdd/2 start-up from power-down
 * ----------------------------------------------------------------------------
 
+.include $ROOT/spice/capwake_core.spice
+.include $ROOT/benches/plates.inc
+
 .csparam vdd={vdd}
 
 * ----------------------------------------------------------------------------
@@ -17,6 +20,7 @@ vbench   bench_vdd 0    {vdd}
 ibref    bench_gate 0   10u
 xbref    bench_gate bench_gate bench_vdd bench_vdd   sg13_hv_pmos w=4u l=2u ng=1 m=1
 xbout    ibias bench_gate avdd avdd                  sg13_hv_pmos w=4u l=2u ng=1 m=1
+cbench   bench_gate bench_vdd   2p
 
 * ----------------------------------------------------------------------------
 * Enable from the level shifter
@@ -30,7 +34,7 @@ cen      en 0           2p
 cenb     enb 0          2p
 
 * ----------------------------------------------------------------------------
-* Bias cell and its consumers
+* Bias cell and its consumers, held as in START
 * ----------------------------------------------------------------------------
 
 xbias    avdd 0 ibias en enb ib_tia1 ib_tia2 ib_sub ib_mid   bias
@@ -41,26 +45,15 @@ vtia2    ib_tia2 load2  0
 vsub     ib_sub load3   0
 vmid     ib_mid load4   0
 
-* consumer diodes with their power-down clamps
-xdiode1  load1 load1 avdd avdd   sg13_hv_pmos w=5u l=1u ng=1 m=1
-xclamp1  load1 en avdd avdd      sg13_hv_pmos w=1u l=0.4u ng=1 m=1
-xdiode2  load2 load2 avdd avdd   sg13_hv_pmos w=5u l=1u ng=1 m=1
-xclamp2  load2 en avdd avdd      sg13_hv_pmos w=1u l=0.4u ng=1 m=1
-xdiode3  load3 load3 avdd avdd   sg13_hv_pmos w=5u l=1u ng=1 m=1
-xclamp3  load3 en avdd avdd      sg13_hv_pmos w=1u l=0.4u ng=1 m=1
-
 xmid     avdd 0 vcm vcmx load4 en enb   midsupply
 
-* vcm loads: two TIA input gates and the subtracter leg (R2 with C2, then R1)
-cgates   vcm 0          0.5p
-rleg2    vcm leg        200k
-cleg     vcm leg        16p
-rleg1    leg tia2_out   400k
-vtia2out tia2_out 0     {vdd/2}
-
-* plates on vcmx as in precharge, through the plate switches
-rplates  vcmx plates    1k
-cplates  plates 0       17.5p
+* Precharge parks the plates on vcmx and the sense node on vcm, with both
+* TIAs as followers.
+vhigh    high 0         {vdd}
+vlow     low 0          0
+xload    avdd 0 vcm vcmx load1 load2 load3 en enb high low
++        low high low high low high high low
++        out1 out2 out  midsupply_load cx=5p cstray=10p
 
 * ----------------------------------------------------------------------------
 * Start-up times
@@ -73,7 +66,7 @@ tran 2n 16u
 
 let half = vdd/2
 let ten = -1
-meas tran ten when v(en)=half rise=1
+meas tran ten when v(en)=half rise=1 > /dev/null
 
 * final values from the last microsecond
 let ifinal1 = 0
@@ -82,12 +75,12 @@ let ifinal3 = 0
 let ifinal4 = 0
 let vcm_final = -1
 let vcmx_final = -1
-meas tran ifinal1 avg i(vtia1) from=15u to=16u
-meas tran ifinal2 avg i(vtia2) from=15u to=16u
-meas tran ifinal3 avg i(vsub) from=15u to=16u
-meas tran ifinal4 avg i(vmid) from=15u to=16u
-meas tran vcm_final avg v(vcm) from=15u to=16u
-meas tran vcmx_final avg v(vcmx) from=15u to=16u
+meas tran ifinal1 avg i(vtia1) from=15u to=16u > /dev/null
+meas tran ifinal2 avg i(vtia2) from=15u to=16u > /dev/null
+meas tran ifinal3 avg i(vsub) from=15u to=16u > /dev/null
+meas tran ifinal4 avg i(vmid) from=15u to=16u > /dev/null
+meas tran vcm_final avg v(vcm) from=15u to=16u > /dev/null
+meas tran vcmx_final avg v(vcmx) from=15u to=16u > /dev/null
 
 * A branch counts as settled from the last time it leaves the 5% band.
 let error1 = abs(i(vtia1)/ifinal1 - 1)
@@ -102,12 +95,12 @@ let tsettle3 = -1
 let tsettle4 = -1
 let tvcm = -1
 let tvcmx = -1
-meas tran tsettle1 when error1=0.05 cross=last
-meas tran tsettle2 when error2=0.05 cross=last
-meas tran tsettle3 when error3=0.05 cross=last
-meas tran tsettle4 when error4=0.05 cross=last
-meas tran tvcm when vcm_error=1m cross=last
-meas tran tvcmx when vcmx_error=1m cross=last
+meas tran tsettle1 when error1=0.05 cross=last > /dev/null
+meas tran tsettle2 when error2=0.05 cross=last > /dev/null
+meas tran tsettle3 when error3=0.05 cross=last > /dev/null
+meas tran tsettle4 when error4=0.05 cross=last > /dev/null
+meas tran tvcm when vcm_error=1m cross=last > /dev/null
+meas tran tvcmx when vcmx_error=1m cross=last > /dev/null
 
 let currents_ok = ifinal1 lt -9u & ifinal2 lt -9u & ifinal3 lt -9u & ifinal4 lt -9u
 let times_ok = ten gt 0 & tsettle1 gt 0 & tsettle2 gt 0 & tsettle3 gt 0 & tsettle4 gt 0

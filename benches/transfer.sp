@@ -5,33 +5,56 @@
 
 .param twake  = 2u
 .param tsleep = 1
-.param tavg   = 5u
+.param tavg   = 2u
 
 .include $ROOT/spice/capwake_core.spice
 .include $ROOT/spice/capwake.spice
 .include $ROOT/benches/fixture.inc
 
-* Cx steps 0, 1.25, 2.5, 3.75, 5 pF; each point is averaged over the 5 us
-* before the next step, and the first one waits out START.
-vctl     ctl 0   pwl(0 -1  50u -1   50.1u -0.5  80u -0.5  80.1u 0
-+                    110u 0  110.1u 0.5  140u 0.5  140.1u 1)
+* ----------------------------------------------------------------------------
+* Steps of Cx
+* ----------------------------------------------------------------------------
+
+* Cx steps 2.5, 1.25, 0, 3.75, 5 pF. The run starts at Cx = Cs, where the
+* precharged output already sits within the offset of its final value, and
+* the one long jump (0 to 3.75 pF) is taken once. Each point is averaged over
+* the tavg before the next step and is settled to 1 mV: 5 tau for the offset,
+* 7 tau for a 0.56 V step, 8 tau for the 1.7 V jump.
+.param stop1 = {tstart + 5*tau}
+.param stop2 = {stop1 + 7*tau}
+.param stop3 = {stop2 + 7*tau}
+.param stop4 = {stop3 + 8*tau}
+.param stop5 = {stop4 + 7*tau}
+
+vctl     ctl 0   pwl(0 0 {stop1} 0 {stop1+0.1u} -0.5 {stop2} -0.5 {stop2+0.1u} -1
++                    {stop3} -1 {stop3+0.1u} 0.5 {stop4} 0.5 {stop4+0.1u} 1)
 
 .csparam p_tavg={tavg}
+.csparam p_stop1={stop1}
+.csparam p_stop2={stop2}
+.csparam p_stop3={stop3}
+.csparam p_stop4={stop4}
+.csparam p_stop5={stop5}
 
 .control
 set num_threads=1
 save out
-tran 2n 170u 0 20n uic
+tran 2n $&p_stop5 0 20n uic
 
 let tavg = 0*time + p_tavg
-let stop1 = 0*time + 50u
-let stop2 = 0*time + 80u
-let stop3 = 0*time + 110u
-let stop4 = 0*time + 140u
-let stop5 = 0*time + 170u
+let stop1 = 0*time + p_stop1
+let stop2 = 0*time + p_stop2
+let stop3 = 0*time + p_stop3
+let stop4 = 0*time + p_stop4
+let stop5 = 0*time + p_stop5
+let cx1 = 0*time + 2.5
+let cx2 = 0*time + 1.25
+let cx3 = 0*time + 0
+let cx4 = 0*time + 3.75
+let cx5 = 0*time + 5
 set wr_singlescale
 set wr_vecnames
-wrdata transfer.dat out tavg stop1 stop2 stop3 stop4 stop5
+wrdata transfer.dat out tavg stop1 stop2 stop3 stop4 stop5 cx1 cx2 cx3 cx4 cx5
 .endc
 
 .end

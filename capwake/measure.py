@@ -120,12 +120,18 @@ def wake(columns):
     vdd = constant(columns, "vdd")
     vsense = constant(columns, "vsense")
     twake = constant(columns, "twake")
-    tfinal = constant(columns, "tfinal")
+    span = constant(columns, "tavg")
+    base_end, exc_end, sense_end = (constant(columns, name) for name in ("tbase", "texc", "tsense"))
+    if not base_end < exc_end < sense_end:
+        raise MeasureError("the wake windows are out of order")
 
-    final, low, high = window(time, out, tfinal, time[-1])
-    current, _, _ = window(time, column(columns, "iavdd"), tfinal, time[-1])
-    settled = settle_time(time, out, final, SETTLE_BAND)
+    final, low, high = window(time, out, base_end - span, base_end)
+    current, _, _ = window(time, column(columns, "iavdd"), base_end - span, base_end)
+    before = time <= base_end
+    settled = settle_time(time[before], out[before], final, SETTLE_BAND)
     ready = first_rise(time, column(columns, "ready"), 0.5 * constant(columns, "vddl"))
+    exc, _, _ = window(time, out, exc_end - span, exc_end)
+    sense, _, _ = window(time, out, sense_end - span, sense_end)
     if vsense == 0:
         raise MeasureError("fs_ratio needs a nonzero vsense")
     return {
@@ -135,6 +141,8 @@ def wake(columns):
         "ready_us":        (ready - twake) * 1e6,
         "ready_margin_us": (ready - settled) * 1e6,
         "power_mw":        -current * vdd * 1e3,
+        "exc_shift_mv":    (exc - final) * 1e3,
+        "sense_shift_mv":  (sense - final) * 1e3,
     }
 
 
@@ -144,26 +152,20 @@ TRANSFER_PF = (0.0, 1.25, 2.5, 3.75, 5.0)
 def transfer(columns):
     time = column(columns, "time")
     out = column(columns, "out")
-    stops = [constant(columns, f"stop{k}") for k in range(1, 6)]
     span = constant(columns, "tavg")
-    outputs = [window(time, out, stop - span, stop)[0] for stop in stops]
-    error, slope = endpoint_error(TRANSFER_PF, outputs)
+    points = sorted((constant(columns, f"cx{k}"), constant(columns, f"stop{k}")) for k in range(1, 6))
+    levels = [cx for cx, _ in points]
+    if not np.allclose(levels, TRANSFER_PF):
+        raise MeasureError(f"the transfer steps Cx through {levels} pF, expected {list(TRANSFER_PF)}")
+    outputs = [window(time, out, stop - span, stop)[0] for _, stop in points]
+    error, slope = endpoint_error(levels, outputs)
     figures = {
         "sensitivity_mv_pf": slope * 1e3,
         "linearity_pct":     error / FULL_SCALE * 100,
     }
-    for cx, value in zip(TRANSFER_PF, outputs):
+    for cx, value in zip(levels, outputs):
         figures["out_cx" + f"{cx:g}".replace(".", "p")] = value
     return figures
-
-
-def strays(columns):
-    time = column(columns, "time")
-    out = column(columns, "out")
-    span = constant(columns, "tavg")
-    none, exc, sense = (window(time, out, stop - span, stop)[0]
-                        for stop in (constant(columns, name) for name in ("stop_none", "stop_exc", "stop_sense")))
-    return {"exc_shift_mv": (exc - none) * 1e3, "sense_shift_mv": (sense - none) * 1e3}
 
 
 def baseline(columns):
@@ -183,7 +185,7 @@ def sleep(columns):
     return {"current_ua": -avdd * 1e6, "logic_na": -dvdd * 1e9}
 
 
-BENCHES = {"wake": wake, "transfer": transfer, "strays": strays, "baseline": baseline, "sleep": sleep}
+BENCHES = {"wake": wake, "transfer": transfer, "baseline": baseline, "sleep": sleep}
 
 
 def main(argv=None):

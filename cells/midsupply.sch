@@ -10,9 +10,9 @@ midsupply.sch    Vdd/2 reference, vcm buffer and vcmx driver
 T {Bias} -60 170 0 0 0.4 0.4 {}
 T {10 uA diode, unit
 of every mirror} -40 352 0 0 0.2 0.2 {}
-T {10 uA into the
+T {5 uA into the
 NMOS diode} 220 352 0 0 0.2 0.2 {}
-T {NMOS unit, 10 uA} 480 352 0 0 0.2 0.2 {}
+T {NMOS diode, 5 uA} 480 352 0 0 0.2 0.2 {}
 T {Divider} -60 520 0 0 0.4 0.4 {}
 T {wide, so its drop
 skews vref under 0.2 mV} -40 702 0 0 0.2 0.2 {}
@@ -32,12 +32,12 @@ T {matches M3} 1000 1052 0 0 0.2 0.2 {}
 T {16 pF, dominant pole,
 70 degrees or more} -40 1282 0 0 0.2 0.2 {}
 T {vcm follower} -60 1450 0 0 0.4 0.4 {}
-T {40 uA source} -40 1632 0 0 0.2 0.2 {}
+T {30 uA source, 3 units} -40 1632 0 0 0.2 0.2 {}
 T {own well, sinks the
 subtracter leg and kicks} 220 1632 0 0 0.2 0.2 {}
 T {20 pF, quiet vcm} 480 1632 0 0 0.2 0.2 {}
 T {Replica loop amplifier} -60 1800 0 0 0.4 0.4 {}
-T {10 uA tail} -40 1982 0 0 0.2 0.2 {}
+T {5 uA tail} -40 1982 0 0 0.2 0.2 {}
 T {NMOS pair for an output
 near avdd - 1 V, 160 um2
 for its offset} 220 1982 0 0 0.2 0.2 {}
@@ -69,9 +69,9 @@ the drain bias of MON} -40 3372 0 0 0.2 0.2 {}
 T {one unit, as MOP} 220 3372 0 0 0.2 0.2 {}
 T {0.5 pF} 480 3372 0 0 0.2 0.2 {}
 T {vcmx driver} -60 3540 0 0 0.4 0.4 {}
-T {8 units, 80 uA, pulls
+T {6 units, 60 uA, pulls
 up after a negative kick} -40 3722 0 0 0.2 0.2 {}
-T {8 units in own well,
+T {6 units in own well,
 sinks the 20.6 pC kick} 220 3722 0 0 0.2 0.2 {}
 T {15 pF, with the plates
 holds a kick to 0.4 V} 480 3722 0 0 0.2 0.2 {}
@@ -109,7 +109,7 @@ C {lab_pin.sym} 20 260 0 1 {name=l3 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 20 290 0 1 {name=l4 sig_type=std_logic lab=avdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 260 290 0 0 {name=MBN
 l=1u
-w=8u
+w=4u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -121,7 +121,7 @@ C {lab_pin.sym} 280 260 0 1 {name=l7 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 280 290 0 1 {name=l8 sig_type=std_logic lab=avdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 290 0 0 {name=MNB
 l=1u
-w=8u
+w=4u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -247,7 +247,7 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 0 1570 0 0 {name=MFS
 l=1u
 w=8u
 ng=1
-m=4
+m=3
 model=sg13_hv_pmos
 spiceprefix=X
 }
@@ -259,7 +259,7 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 260 1570 0 0 {name=MF
 l=0.5u
 w=20u
 ng=2
-m=4
+m=3
 model=sg13_hv_pmos
 spiceprefix=X
 }
@@ -278,7 +278,7 @@ C {lab_pin.sym} 520 1540 0 0 {name=l53 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 520 1600 0 0 {name=l54 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1920 0 0 {name=ML0
 l=1u
-w=8u
+w=4u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -520,7 +520,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 0 3660 0 0 {name=MON
 l=1u
 w=40u
 ng=4
-m=8
+m=6
 model=sg13_hv_nmos
 spiceprefix=X
 }
@@ -532,7 +532,7 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 260 3660 0 0 {name=MOP
 l=0.5u
 w=20u
 ng=2
-m=8
+m=6
 model=sg13_hv_pmos
 spiceprefix=X
 }

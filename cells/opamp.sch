@@ -10,23 +10,24 @@ opamp.sch    Two-stage Miller amplifier with power-down
 T {Bias mirror} -60 170 0 0 0.4 0.4 {}
 T {10 uA diode, unit
 of every mirror} -40 352 0 0 0.2 0.2 {}
-T {20 uA tail} 220 352 0 0 0.2 0.2 {}
-T {130 uA, sources 15 uA
-into 92 kOhm at full swing} 480 352 0 0 0.2 0.2 {}
+T {40 uA tail} 220 352 0 0 0.2 0.2 {}
+T {120 uA, 75 degrees in phase 1
+at fast_hot with the Rz zero} 480 352 0 0 0.2 0.2 {}
 T {Input pair and mirror load} -60 400 0 0 0.4 0.4 {}
-T {80 um2 each, about
-0.7 mV pair offset sigma} -40 582 0 0 0.2 0.2 {}
+T {320 um2 each for 0.36 mV of pair
+offset sigma, 16 fingers to split
+into common-centroid units} -40 582 0 0 0.2 0.2 {}
 T {matches M1} 220 582 0 0 0.2 0.2 {}
-T {long and narrow, low gm
-keeps its offset share small} 480 582 0 0 0.2 0.2 {}
+T {long, so its low gm keeps
+its offset share small} 480 582 0 0 0.2 0.2 {}
 T {matches M3} 740 582 0 0 0.2 0.2 {}
 T {Output stage and compensation} -60 630 0 0 0.4 0.4 {}
 T {wide for saturation
 at out = 0.3 V} -40 812 0 0 0.2 0.2 {}
 T {6.3 kOhm, left-half-plane
 zero near 12 MHz} 220 812 0 0 0.2 0.2 {}
-T {2.4 pF, crossover near 4 MHz
-with 69 degrees driving 17.5 pF} 480 812 0 0 0.2 0.2 {}
+T {2.4 pF, GBW 25 MHz at tt and 17 MHz
+at ss, 125 C, 1,130 MHz pF with Cf} 480 812 0 0 0.2 0.2 {}
 T {Power-down clamps} -60 860 0 0 0.4 0.4 {}
 T {minimum, ties the mirror
 gate line to avdd} -40 1042 0 0 0.2 0.2 {}
@@ -57,7 +58,7 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 260 290 0 0 {name=MT
 l=1u
 w=5u
 ng=1
-m=2
+m=4
 model=sg13_hv_pmos
 spiceprefix=X
 }
@@ -69,7 +70,7 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 520 290 0 0 {name=M7
 l=1u
 w=5u
 ng=1
-m=13
+m=12
 model=sg13_hv_pmos
 spiceprefix=X
 }
@@ -78,9 +79,9 @@ C {lab_pin.sym} 500 290 0 0 {name=l10 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 540 260 0 1 {name=l11 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 540 290 0 1 {name=l12 sig_type=std_logic lab=avdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 520 0 0 {name=M1
-l=2u
-w=40u
-ng=4
+l=1u
+w=320u
+ng=16
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -90,9 +91,9 @@ C {lab_pin.sym} -20 520 0 0 {name=l14 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 20 490 0 1 {name=l15 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 20 520 0 1 {name=l16 sig_type=std_logic lab=tail}
 C {sg13g2_pr/sg13_hv_pmos.sym} 260 520 0 0 {name=M2
-l=2u
-w=40u
-ng=4
+l=1u
+w=320u
+ng=16
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -102,9 +103,9 @@ C {lab_pin.sym} 240 520 0 0 {name=l18 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 280 490 0 1 {name=l19 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 280 520 0 1 {name=l20 sig_type=std_logic lab=tail}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 520 0 0 {name=M3
-l=6u
-w=6u
-ng=1
+l=8u
+w=20u
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -114,9 +115,9 @@ C {lab_pin.sym} 500 520 0 0 {name=l22 sig_type=std_logic lab=mirror}
 C {lab_pin.sym} 540 550 0 1 {name=l23 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 540 520 0 1 {name=l24 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 780 520 0 0 {name=M4
-l=6u
-w=6u
-ng=1
+l=8u
+w=20u
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -127,8 +128,8 @@ C {lab_pin.sym} 800 550 0 1 {name=l27 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 800 520 0 1 {name=l28 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 750 0 0 {name=M6
 l=1u
-w=40u
-ng=4
+w=48u
+ng=6
 m=1
 model=sg13_hv_nmos
 spiceprefix=X

@@ -11,7 +11,7 @@ T {Bias mirror} -60 170 0 0 0.4 0.4 {}
 T {10 uA diode, unit
 of every mirror} -40 352 0 0 0.2 0.2 {}
 T {20 uA tail} 220 352 0 0 0.2 0.2 {}
-T {90 uA, enough for
+T {60 uA, enough for
 200 kOhm and 5 pF} 480 352 0 0 0.2 0.2 {}
 T {Input pair and mirror load} -60 400 0 0 0.4 0.4 {}
 T {W/L = 80 keeps Vsg low
@@ -21,11 +21,11 @@ T {long and narrow, low gm
 keeps its offset share small} 480 582 0 0 0.2 0.2 {}
 T {matches M3} 740 582 0 0 0.2 0.2 {}
 T {Output stage and compensation} -60 630 0 0 0.4 0.4 {}
-T {current density of the
-opamp M6, 90 uA} -40 812 0 0 0.2 0.2 {}
+T {sized for 90 uA, sinks
+60 uA with more gm} -40 812 0 0 0.2 0.2 {}
 T {6.3 kOhm, left-half-plane
 zero above crossover} 220 812 0 0 0.2 0.2 {}
-T {2.4 pF, 75 degrees or
+T {2.4 pF, 65 degrees or
 more with 5 pF} 480 812 0 0 0.2 0.2 {}
 T {Power-down clamps} -60 860 0 0 0.4 0.4 {}
 T {minimum, ties the mirror
@@ -38,7 +38,14 @@ R1 is two in series} -40 1282 0 0 0.2 0.2 {}
 T {R2, one unit} 480 1282 0 0 0.2 0.2 {}
 T {16 pF, 50 kHz pole
 with R2} 740 1282 0 0 0.2 0.2 {}
-T {matches C2A} 740 1442 0 0 0.2 0.2 {}
+T {matches C2A, returned to vss
+so that kicks on vcm reach out
+through the 75 kHz pole} 740 1442 0 0 0.2 0.2 {}
+T {2 pF on the R1 tap,
+an 800 kHz pole that
+keeps the TIA edges
+from out} 1000 1282 0 0 0.2 0.2 {}
+T {matches CMA} 1000 1442 0 0 0.2 0.2 {}
 T {Precharge switches across C2} -60 1490 0 0 0.4 0.4 {}
 T {minimum, 16 pF clears
 in well under 10 us} -40 1672 0 0 0.2 0.2 {}
@@ -82,7 +89,7 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 520 290 0 0 {name=M7
 l=1u
 w=5u
 ng=1
-m=9
+m=6
 model=sg13_hv_pmos
 spiceprefix=X
 }
@@ -289,7 +296,25 @@ m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 780 1350 0 0 {name=l63 sig_type=std_logic lab=sum_p}
-C {lab_pin.sym} 780 1410 0 0 {name=l64 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 780 1410 0 0 {name=l64 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1040 1220 0 0 {name=CMA
+model=cap_cmim
+w=36.5u
+l=36.5u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 1040 1190 0 0 {name=l95 sig_type=std_logic lab=in1_mid}
+C {lab_pin.sym} 1040 1250 0 0 {name=l96 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1040 1380 0 0 {name=CMB
+model=cap_cmim
+w=36.5u
+l=36.5u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 1040 1350 0 0 {name=l97 sig_type=std_logic lab=in2_mid}
+C {lab_pin.sym} 1040 1410 0 0 {name=l98 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1610 0 0 {name=MPN1
 l=0.45u
 w=1u

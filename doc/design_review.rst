@@ -109,3 +109,76 @@ A second reading of the plan added the case below.
      - Input pairs sized for a smaller dVos; the mismatch samples are rerun
        with 10 pF on sense.
      - ``stray_sense_mismatch`` (16 fixed-seed samples at tt)
+
+3. Findings after the first whole-macro runs
+============================================
+
+The cases below came from the first cut's sign-off run and its waveforms,
+and from a later review of the revised budgets. Each is fixed in the design
+as stated. None eases a requirement.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - Between packets each TIA output ramps at (Vout - Vcm)/(Rf*Cf), and
+       the opamp needs an input error of that slope over 2*pi*GBW to
+       follow. The two virtual grounds end their phases about 15 mV apart
+       in the first cut (GBW near 5.7 MHz, Cf 30 pF), so 10 pF on sense
+       moves out by -50 to +55 mV and the transfer bends by up to 1.04%.
+     - serious
+     - Cf of 60 pF and an opamp of 25 MHz GBW at tt, so GBW*Cf is about
+       1,130 MHz*pF at ss and 125 C.
+     - ``stray_sense`` and ``linearity`` at every corner; ``tia_gap``
+       (``core_gap`` bench, virtual-ground gap at the sense-switch
+       openings, at most 2.8 mV) at every corner
+   * - 12
+     - The first cut cost 9 to 11 CPU-seconds per simulated microsecond of
+       the whole macro, 492 CPU-minutes for one sign-off run, over four
+       hours on a 2-core CI machine.
+     - serious
+     - Whole CI held to 200 CPU-minutes. Integration settings, windows and
+       the phase generator's device count were set against the figures
+       that they move.
+     - CPU-minutes of each bench in ``doc/verification.rst``
+   * - 13
+     - The ripple at Cx = 0 (5.02 mV at tt, 5.87 mV at fast_hot) was read
+       as a copy of a vcm step at the phase-1 plate edge, passed to out at
+       full size by the subtracter's reference leg.
+     - serious
+     - The path was traced and cut at its cause (section 3 of
+       ``doc/design_notes.rst``).
+     - ``wake_ripple`` at every corner; ``vcm_step`` (``midsupply_loop``
+       bench, vcm step after each plate edge, at most 1 mV)
+   * - 14
+     - With the switches parked in phase 2 during START, TIA2 follows into
+       17.5 pF of sense capacitance with a feedback factor of one, the
+       state that limits its phase margin once the GBW rises.
+     - serious
+     - In START the plates sit on vcmx through p2d, S5 and S6 stay open and
+       the new switch S7 parks the sense node on vcm.
+     - ``stability_tia`` with the switches held in each state;
+       ``phase_precharge_hold`` and ``phase_gap``, which includes the gap
+       from the fall of pre to the first sense switch
+   * - 15
+     - With Cf = 60 pF every settling window grows, and repeating the
+       transfer and stray runs would bring the count to about 5,100 us.
+     - serious
+     - The stray rows read the wake bench and no whole-macro run is
+       repeated.
+     - CPU-minutes of each bench in ``doc/verification.rst``
+   * - 16
+     - The tracking gap (largest at Cx = 0) and the TIA offset difference
+       (seen at Cx = Cs over mismatch) widen the same gap between the
+       virtual grounds, and no single row sees their sum.
+     - serious
+     - GBW*Cf of 1,040 MHz*pF and a dVos sigma of 0.9 mV are design
+       targets.
+     - goal ``stray_sense_sum``, the worst ``stray_sense`` shift plus the
+       worst ``stray_sense_mismatch`` shift, at most 15 mV

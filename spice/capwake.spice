@@ -18,7 +18,8 @@ xls_clk  dvdd avdd vss clk_run clk clkb       level_shifter
 
 xbias    avdd vss ibias en enb ib_tia1 ib_tia2 ib_sub ib_mid    bias
 xmid     avdd vss vcm vcmx ib_mid en enb                        midsupply
-xphase   avdd vss clk en pre p1 p1b p1d p1db p2 p2b p2d p2db    phase_gen
+xphase   avdd vss clk clkb en enb pre p1 p1b p1d p1db p2 p2b p2d p2db
++        phase_gen
 
 * ----------------------------------------------------------------------------
 * Core and subtracter

@@ -12,8 +12,9 @@
 xamp1   avdd vss vcm tia1 out1 ib_tia1 en enb    opamp
 * 120 kOhm sets the gain; w = 1 um keeps the rppd spread to its sheet value
 xrf1    out1 tia1 vss   rppd w=1u l=466.8u b=0 m=1
-* 30 pF keeps the 4 MHz sawtooth of a 4.5 pC packet near 0.15 V
-xcf1    out1 tia1       cap_cmim w=70.7u l=70.7u m=4
+* 60 pF in eight 7.5 pF units; with the opamp's GBW it holds the tracking gap
+* of the two virtual grounds near 2.8 mV at the slow corners
+xcf1    tia1 out1       cap_cmim w=70.7u l=70.7u m=8
 xpre1   out1 tia1 pre preb avdd vss    cmos_switch
 
 * ----------------------------------------------------------------------------
@@ -22,7 +23,7 @@ xpre1   out1 tia1 pre preb avdd vss    cmos_switch
 
 xamp2   avdd vss vcm tia2 out2 ib_tia2 en enb    opamp
 xrf2    out2 tia2 vss   rppd w=1u l=466.8u b=0 m=1
-xcf2    out2 tia2       cap_cmim w=70.7u l=70.7u m=4
+xcf2    tia2 out2       cap_cmim w=70.7u l=70.7u m=8
 xpre2   out2 tia2 pre preb avdd vss    cmos_switch
 
 * ----------------------------------------------------------------------------
@@ -30,7 +31,7 @@ xpre2   out2 tia2 pre preb avdd vss    cmos_switch
 * ----------------------------------------------------------------------------
 
 * Cs equals the sensor's 2.5 pF base
-xcs     ref sense       cap_cmim w=40.78u l=40.78u m=1
+xcs     sense ref       cap_cmim w=40.78u l=40.78u m=1
 
 * ----------------------------------------------------------------------------
 * Plate switches
@@ -53,6 +54,9 @@ xs4     ref vcmx p2d p2db avdd vss     cmos_switch
 
 xs5     sense tia1 p1 p1b avdd vss     cmos_switch
 xs6     sense tia2 p2 p2b avdd vss     cmos_switch
+
+* S7 parks the sense node on vcm in precharge, while both TIAs are followers
+xs7     sense vcm pre preb avdd vss    cmos_switch
 
 * ----------------------------------------------------------------------------
 * Estimated wire loads

@@ -18,17 +18,19 @@ def write(path, columns):
     path.write_text("\n".join(lines) + "\n")
 
 
-def exponential_wake(vsense, vdd=3.3, tau=5e-6, ripple=2e-3):
-    """out starts at vdd/2 at 12 us and settles exponentially to 0.3*vdd*vsense above it."""
-    time = np.linspace(0, 105e-6, 21001)
+def exponential_wake(vsense, vdd=3.3, tau=5e-6, ripple=2e-3, exc_shift=4e-3, sense_shift=-9e-3):
+    """out settles from vdd/2 at 12 us to 0.3*vdd*vsense above it, then takes each stray as a step."""
+    time = np.linspace(0, 180e-6, 36001)
     step = 0.3 * vdd * vsense
     rise = np.where(time > 12e-6, 1 - np.exp(-(time - 12e-6) / tau), 0.0)
+    strays = np.where(time > 95e-6, exc_shift, 0.0)
+    strays = np.where(time > 135e-6, sense_shift, strays)
     saw = ripple * (np.mod(time, 250e-9) / 250e-9 - 0.5)
     ready = np.where(time > 82.25e-6, 1.2, 0.0)
     ones = np.ones_like(time)
-    return {"time": time, "out": vdd / 2 + step * rise + saw, "ready": ready, "iavdd": -0.6e-3 * ones,
+    return {"time": time, "out": vdd / 2 + step * rise + strays + saw, "ready": ready, "iavdd": -0.6e-3 * ones,
             "vdd": vdd * ones, "vddl": 1.2 * ones, "vsense": vsense * ones, "twake": 1e-6 * ones,
-            "tfinal": 95e-6 * ones}
+            "tavg": 2e-6 * ones, "tbase": 95e-6 * ones, "texc": 135e-6 * ones, "tsense": 180e-6 * ones}
 
 
 # ----------------------------------------------------------------------------
@@ -103,6 +105,27 @@ def test_wake_known_answer(tmp_path, vsense):
     assert figures["ready_us"] == pytest.approx(81.25, abs=0.01)
     assert figures["ready_margin_us"] == pytest.approx(81.25 - expected_settle * 1e6, abs=0.3)
     assert figures["power_mw"] == pytest.approx(1.98)
+    assert figures["exc_shift_mv"] == pytest.approx(4.0, abs=0.05)
+    assert figures["sense_shift_mv"] == pytest.approx(-9.0, abs=0.05)
+
+
+@pytest.mark.parametrize("shifts", [(4e-3, -9e-3), (-9e-3, 4e-3)])
+def test_wake_keeps_the_strays_apart(tmp_path, shifts):
+    columns = exponential_wake(1, exc_shift=shifts[0], sense_shift=shifts[1])
+    write(tmp_path / "wake.dat", columns)
+    figures = measure.wake(measure.load(tmp_path / "wake.dat"))
+    assert figures["exc_shift_mv"] == pytest.approx(shifts[0] * 1e3, abs=0.05)
+    assert figures["sense_shift_mv"] == pytest.approx(shifts[1] * 1e3, abs=0.05)
+
+
+def test_wake_settling_ignores_the_strays(tmp_path):
+    quiet = exponential_wake(1)
+    loud = exponential_wake(1, exc_shift=30e-3, sense_shift=-40e-3)
+    for name, columns in (("quiet", quiet), ("loud", loud)):
+        (tmp_path / name).mkdir()
+        write(tmp_path / name / "wake.dat", columns)
+    settle = [measure.wake(measure.load(tmp_path / name / "wake.dat"))["settle_us"] for name in ("quiet", "loud")]
+    assert settle[1] == pytest.approx(settle[0], abs=1e-6)
 
 
 def test_wake_sign_of_fs_ratio_follows_out(tmp_path):
@@ -112,33 +135,45 @@ def test_wake_sign_of_fs_ratio_follows_out(tmp_path):
     assert measure.wake(measure.load(tmp_path / "wake.dat"))["fs_ratio"] == pytest.approx(-0.3, abs=1e-4)
 
 
-def test_transfer_known_answer(tmp_path):
+def test_wake_windows_out_of_order_fail(tmp_path):
+    columns = exponential_wake(1)
+    columns["texc"], columns["tsense"] = columns["tsense"].copy(), columns["texc"].copy()
+    write(tmp_path / "wake.dat", columns)
+    with pytest.raises(MeasureError, match="out of order"):
+        measure.wake(measure.load(tmp_path / "wake.dat"))
+
+
+def transfer_run(order):
+    """out steps through the five levels in the given order of Cx, each held 30 us."""
     time = np.linspace(0, 170e-6, 17001)
     stops = [50e-6, 80e-6, 110e-6, 140e-6, 170e-6]
-    levels = [1.65 - 0.99, 1.65 - 0.495 + 0.004, 1.65, 1.65 + 0.495 - 0.001, 1.65 + 0.99]
-    out = np.full_like(time, levels[0])
-    for stop, level in zip(stops[:-1], levels[1:]):
-        out[time > stop] = level
+    level = {0.0: 1.65 - 0.99, 1.25: 1.65 - 0.495 + 0.004, 2.5: 1.65, 3.75: 1.65 + 0.495 - 0.001, 5.0: 1.65 + 0.99}
+    out = np.full_like(time, level[order[0]])
+    for stop, cx in zip(stops[:-1], order[1:]):
+        out[time > stop] = level[cx]
     ones = np.ones_like(time)
     columns = {"time": time, "out": out, "tavg": 5e-6 * ones}
     columns.update({f"stop{k + 1}": stop * ones for k, stop in enumerate(stops)})
-    write(tmp_path / "transfer.dat", columns)
+    columns.update({f"cx{k + 1}": cx * ones for k, cx in enumerate(order)})
+    return columns
+
+
+@pytest.mark.parametrize("order", [(0.0, 1.25, 2.5, 3.75, 5.0), (2.5, 1.25, 0.0, 3.75, 5.0)])
+def test_transfer_known_answer(tmp_path, order):
+    write(tmp_path / "transfer.dat", transfer_run(order))
     figures = measure.transfer(measure.load(tmp_path / "transfer.dat"))
     assert figures["sensitivity_mv_pf"] == pytest.approx(396.0, abs=0.01)
     assert figures["linearity_pct"] == pytest.approx(0.4 / 1.98 * 100 / 100, rel=1e-3)
     assert figures["out_cx2p5"] == pytest.approx(1.65)
+    assert figures["out_cx0"] == pytest.approx(1.65 - 0.99)
 
 
-def test_strays_signs(tmp_path):
-    time = np.linspace(0, 110e-6, 11001)
-    out = np.where(time > 50e-6, 1.655, 1.65)
-    out = np.where(time > 80e-6, 1.642, out)
-    ones = np.ones_like(time)
-    write(tmp_path / "strays.dat", {"time": time, "out": out, "tavg": 5e-6 * ones, "stop_none": 50e-6 * ones,
-                                    "stop_exc": 80e-6 * ones, "stop_sense": 110e-6 * ones})
-    figures = measure.strays(measure.load(tmp_path / "strays.dat"))
-    assert figures["exc_shift_mv"] == pytest.approx(5.0, abs=1e-6)
-    assert figures["sense_shift_mv"] == pytest.approx(-8.0, abs=1e-6)
+def test_transfer_with_a_missing_level_fails(tmp_path):
+    columns = transfer_run((2.5, 1.25, 0.0, 3.75, 5.0))
+    columns["cx4"] = 2.5 * np.ones_like(columns["time"])
+    write(tmp_path / "transfer.dat", columns)
+    with pytest.raises(MeasureError, match="steps Cx"):
+        measure.transfer(measure.load(tmp_path / "transfer.dat"))
 
 
 def test_baseline_offset_and_stray_shift(tmp_path):

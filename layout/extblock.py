@@ -1,0 +1,28 @@
+# ----------------------------------------------------------------------------
+# extblock.py    Adds EXTBlock over the rppd resistors of a GDS
+# ----------------------------------------------------------------------------
+
+# Magic writes rppd without EXTBlock (111/0), so neither the DRC deck nor the
+# LVS extraction sees a resistor. The block covers the PolyRes body and its
+# poly heads with 0.18 um to spare, as Magic's own output rule intends.
+# Run as: klayout -zz -r extblock.py -rd source=IN.gds -rd target=OUT.gds
+
+import pya
+
+layout = pya.Layout()
+layout.read(source)
+polyres = layout.layer(128, 0)
+poly = layout.layer(5, 0)
+extblock = layout.layer(111, 0)
+
+count = 0
+for cell in layout.each_cell():
+    bodies = pya.Region(cell.shapes(polyres))
+    if bodies.is_empty():
+        continue
+    heads = pya.Region(cell.shapes(poly)).interacting(bodies)
+    cell.shapes(extblock).insert((bodies + heads).merged().sized(180))
+    count += 1
+
+layout.write(target)
+print(f"EXTBlock added in {count} resistor cells")
