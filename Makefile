@@ -14,7 +14,7 @@ XSCHEM   := xschem -n -s -q -x --rcfile cells/xschemrc
 all: build
 	signoff sim signoff/capwake.toml wake --corner tt
 
-build: netlist osdi sim layout
+build: netlist osdi sim layout pex
 
 netlist: $(NETLISTS) build/netlist/midsupply_probe.spice build/netlist/capwake_core.spice
 
@@ -48,7 +48,7 @@ build/netlist/capwake_core.spice: spice/capwake_core.spice build/netlist/opamp.s
 # Layout of the core
 # ----------------------------------------------------------------------------
 
-.PHONY: layout layout-png
+.PHONY: layout layout-png pex
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 
 layout: build/layout/capwake_core.gds
@@ -59,6 +59,15 @@ build/layout/capwake_core.gds: layout/capwake_core.tcl layout/extblock.py
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) < /dev/null > magic.log 2>&1
 	@test -s $@ || { tail -5 $(@D)/magic.log; exit 1; }
 	klayout -zz -r layout/extblock.py -rd source=$@ -rd target=$@
+
+# Magic's flat extraction of the core with its identical parallel fingers
+# merged into one device each, which the benches simulate; the junction
+# areas and wiring capacitance stay those of the unmerged extraction.
+pex: build/pex/capwake_core.spice
+
+build/pex/capwake_core.spice: build/layout/capwake_core.gds build/netlist/capwake_core.spice capwake/netlist.py
+	@mkdir -p $(@D)
+	python3 -m capwake.netlist $< build/netlist/capwake_core.spice $@ --rcfile $(MAGICRC)
 
 # doc/capwake_core.png is committed; this target redraws it
 layout-png: build/layout/capwake_core.gds layout/render.py
@@ -107,3 +116,19 @@ test: build
 	    signoff run $$config || status=1; \
 	done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+# ----------------------------------------------------------------------------
+# Crossed corners, outside CI
+# ----------------------------------------------------------------------------
+
+# Each block's shortest bench once at each crossed corner of
+# benches/crossings/crossings.toml; doc/verification.rst keeps the results.
+CROSSED_BENCHES := opamp_gain stability core_gap midsupply_loop startup phases
+CROSSED_CORNERS := ss_hot_high ff_cold_low ss_fast_passives ff_slow_passives sf_cold_low fs_cold_low
+
+.PHONY: crossings
+crossings: build
+	@for bench in $(CROSSED_BENCHES); do for corner in $(CROSSED_CORNERS); do \
+	    signoff sim benches/crossings/crossings.toml $$bench --corner $$corner \
+	        --out build/crossings/$$bench.$$corner || exit 1; \
+	done; done

@@ -8,7 +8,6 @@
 
 .param twake  = 2u
 .param tsleep = 1
-.param tavg   = 2u
 
 .include $ROOT/spice/capwake_core.spice
 .include $ROOT/spice/capwake.spice
@@ -20,10 +19,12 @@
 
 * Both rows run at the typical corner alone, so the windows follow Rf·Cf
 * there. The precharged output starts at Vdd/2 and only the offset (within
-* 20 mV) settles, to 0.5 mV; the shift of up to 15 mV then settles to 0.3 mV.
+* 20 mV) settles; the shift of up to 15 mV then follows. Neither moves enough
+* for its own steps to give a time constant, so each settled value is
+* extrapolated with Rf·Cf at tt, after the subtracter and filter poles.
 .param tau_typical = 7.2u
-.param stop_base   = {tstart + 4.5*tau_typical}
-.param stop_stray  = {stop_base + 5*tau_typical}
+.param stop_base   = {tstart + 3*tau_typical}
+.param stop_stray  = {stop_base + 3*tau_typical}
 
 * ----------------------------------------------------------------------------
 * Sensor and stray
@@ -42,7 +43,8 @@ vsense_on     sense_on 0   pwl(0 0 {stop_base} 0 {stop_base+10n} 1)
 .model stray_switch sw(vt=0.5 vh=0.1 ron=10 roff=1e12)
 
 .csparam p_vdd={vdd}
-.csparam p_tavg={tavg}
+.csparam p_tfit={tfit}
+.csparam p_tau={tau_typical}
 .csparam p_stop_base={stop_base}
 .csparam p_stop_stray={stop_stray}
 
@@ -52,12 +54,13 @@ save out
 tran 2n $&p_stop_stray 0 20n uic
 
 let vdd = 0*time + p_vdd
-let tavg = 0*time + p_tavg
+let tfit = 0*time + p_tfit
+let tau = 0*time + p_tau
 let stop_base = 0*time + p_stop_base
 let stop_stray = 0*time + p_stop_stray
 set wr_singlescale
 set wr_vecnames
-wrdata baseline.dat out vdd tavg stop_base stop_stray
+wrdata baseline.dat out vdd tfit tau stop_base stop_stray
 .endc
 
 .end

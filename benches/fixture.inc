@@ -16,9 +16,25 @@ vdvdd    dvdd 0      pwl(0 0 0.5u {vddl})
 vbench   bench_vdd 0 pwl(0 0 0.5u 0 1.5u {vdd})
 
 * Rf·Cf at its slowest corner (ss, res and cap wcs, 125 C) with Cf = 60 pF;
-* every settling window of the whole-macro benches is a multiple of it
+* every settling window of the whole-macro benches is a multiple of it. Each
+* settled value is extrapolated from three tfit averages before the end of
+* its window (capwake.measure.settled), so a window only has to outlast the
+* subtracter and filter poles, not Rf·Cf itself.
 .param tau    = 8.9u
+.param tfit   = 3u
 .param tstart = {twake + 11u}
+
+* ----------------------------------------------------------------------------
+* Speed settings of the whole-macro runs
+* ----------------------------------------------------------------------------
+
+* On top of gear and xtrtol=7 from signoff/capwake.toml: a charge tolerance
+* of 0.1 fC lets the fF nodes of the phase generator take longer steps after
+* each edge, and reltol 2e-3 with vntol 10 uV ends Newton sooner. Against
+* reltol 1e-4 they move out by 0.5 mV at most at each corner and halve the
+* cost (doc/verification.rst, section 3); chgtol 1e-12 stops at power-up
+* with "timestep too small".
+.option reltol=2e-3 vntol=1e-5 abstol=1e-10 chgtol=1e-13
 
 * ----------------------------------------------------------------------------
 * Bias source, a PMOS mirror that stays on in sleep

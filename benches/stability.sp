@@ -189,7 +189,7 @@ foreach state 1 2 3
   foreach level -1 0 1
     let current = $level*swing/rf
     alter isense dc = $&current
-    * a TIA with its input switch open crosses near 110 MHz at slow_cold
+    * a TIA with its input switch open crosses near 70 MHz at slow_cold
     ac dec 40 1k 1g
     foreach node tia1 tia2
       let loop = v(xcore.$node)/(v(vcm) - v(xcore.$node))

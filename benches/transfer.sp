@@ -5,7 +5,6 @@
 
 .param twake  = 2u
 .param tsleep = 1
-.param tavg   = 2u
 
 .include $ROOT/spice/capwake_core.spice
 .include $ROOT/spice/capwake.spice
@@ -17,19 +16,22 @@
 
 * Cx steps 2.5, 1.25, 0, 3.75, 5 pF. The run starts at Cx = Cs, where the
 * precharged output already sits within the offset of its final value, and
-* the one long jump (0 to 3.75 pF) is taken once. Each point is averaged over
-* the tavg before the next step and is settled to 1 mV: 5 tau for the offset,
-* 7 tau for a 0.56 V step, 8 tau for the 1.7 V jump.
-.param stop1 = {tstart + 5*tau}
-.param stop2 = {stop1 + 7*tau}
-.param stop3 = {stop2 + 7*tau}
-.param stop4 = {stop3 + 8*tau}
-.param stop5 = {stop4 + 7*tau}
+* the one long jump (0 to 3.75 pF) is taken once. Each window outlasts the
+* subtracter and filter poles of its step before the settled value is
+* extrapolated; against runs settled about 1.6 times as long, the points
+* move by 0.3 mV at most, at ss, 125 C, where Rf·Cf reaches 9.0 us
+* (doc/verification.rst, section 3).
+.param stop1 = {tstart + 3.5*tau}
+.param stop2 = {stop1 + 4*tau}
+.param stop3 = {stop2 + 4*tau}
+.param stop4 = {stop3 + 4.5*tau}
+.param stop5 = {stop4 + 4*tau}
 
 vctl     ctl 0   pwl(0 0 {stop1} 0 {stop1+0.1u} -0.5 {stop2} -0.5 {stop2+0.1u} -1
 +                    {stop3} -1 {stop3+0.1u} 0.5 {stop4} 0.5 {stop4+0.1u} 1)
 
-.csparam p_tavg={tavg}
+.csparam p_tfit={tfit}
+.csparam p_tau={tau}
 .csparam p_stop1={stop1}
 .csparam p_stop2={stop2}
 .csparam p_stop3={stop3}
@@ -41,7 +43,8 @@ set num_threads=1
 save out
 tran 2n $&p_stop5 0 20n uic
 
-let tavg = 0*time + p_tavg
+let tfit = 0*time + p_tfit
+let tau = 0*time + p_tau
 let stop1 = 0*time + p_stop1
 let stop2 = 0*time + p_stop2
 let stop3 = 0*time + p_stop3
@@ -54,7 +57,7 @@ let cx4 = 0*time + 3.75
 let cx5 = 0*time + 5
 set wr_singlescale
 set wr_vecnames
-wrdata transfer.dat out tavg stop1 stop2 stop3 stop4 stop5 cx1 cx2 cx3 cx4 cx5
+wrdata transfer.dat out tfit tau stop1 stop2 stop3 stop4 stop5 cx1 cx2 cx3 cx4 cx5
 .endc
 
 .end

@@ -15,12 +15,14 @@
 * Windows
 * ----------------------------------------------------------------------------
 
-* The base read must settle to 0.2 mV so that neither shift inherits its tail
-* (a 1.22 V step through Rf·Cf and the subtracter pole). Each stray window then
-* brings a shift of up to 15 mV within 0.2 mV.
-.param tbase  = {tstart + 9.5*tau}
-.param texc   = {tbase + 4*tau}
-.param tsense = {texc + 5*tau}
+* The base window ends once out is inside the 10 mV settling band at every
+* corner (59.6 us at slow_cold), so that settle_us is read from the waveform.
+* The exc stray moves out by well under 1 mV, and the sense stray's shift of
+* up to 15 mV comes with a second pole near 3.5 us, which its window outlasts
+* before the fit.
+.param tbase  = {tstart + 5.5*tau}
+.param texc   = {tbase + 2.5*tau}
+.param tsense = {texc + 3.5*tau}
 
 * ----------------------------------------------------------------------------
 * Sensor and strays
@@ -49,6 +51,8 @@ rsense_wait   sense_stray half   10meg
 .csparam p_vsense={vsense}
 .csparam p_twake={twake}
 .csparam p_tavg={tavg}
+.csparam p_tfit={tfit}
+.csparam p_tau={tau}
 .csparam p_tbase={tbase}
 .csparam p_texc={texc}
 .csparam p_tsense={tsense}
@@ -64,12 +68,14 @@ let vddl = 0*time + p_vddl
 let vsense = 0*time + p_vsense
 let twake = 0*time + p_twake
 let tavg = 0*time + p_tavg
+let tfit = 0*time + p_tfit
+let tau = 0*time + p_tau
 let tbase = 0*time + p_tbase
 let texc = 0*time + p_texc
 let tsense = 0*time + p_tsense
 set wr_singlescale
 set wr_vecnames
-wrdata wake.dat out ready iavdd vdd vddl vsense twake tavg tbase texc tsense
+wrdata wake.dat out ready iavdd vdd vddl vsense twake tavg tfit tau tbase texc tsense
 .endc
 
 .end

@@ -95,6 +95,72 @@ def settle_time(time, values, final, band):
     return float(time[k] + (edge - values[k]) * (time[k + 1] - time[k]) / (values[k + 1] - values[k]))
 
 
+# ----------------------------------------------------------------------------
+# Settled value from the tail
+# ----------------------------------------------------------------------------
+
+# Once the subtracter and filter poles have died, out settles as one
+# exponential with tau = Rf·Cf, so three equal averages that end at stop fix
+# its final value. Where a step is large, its own averages give tau; a small
+# shift (a stray) is fitted with the tau of the large step before it in the
+# same run, because the ratio of its steps is then mostly simulator noise,
+# and a tail that moves less than QUIET is only held to the range of tau. A
+# fit that would move the last average by more than MOVING is refused: the
+# residue of the faster poles then outgrows the 1 mV that the transfer and
+# the shifts can take (doc/verification.rst, section 2, holds the check
+# against runs settled twice as long).
+FIT_BLOCKS = 3
+QUIET      = 0.2e-3
+MOVING     = 100e-3
+TAU_SPREAD = (0.55, 1.15)
+
+
+def block_means(time, values, stop, span, count):
+    return np.array([window(time, values, stop - (count - k) * span, stop - (count - k - 1) * span)[0]
+                     for k in range(count)])
+
+
+def tail_shape(time, stop, span, tau):
+    """Unit tail exp(-(t - stop)/tau) and its mean over each fit block."""
+    starts = stop - (FIT_BLOCKS - np.arange(FIT_BLOCKS)) * span
+    means = tau / span * (np.exp(-(starts - stop) / tau) - np.exp(-(starts + span - stop) / tau))
+    return np.exp(-(time - stop) / tau), means
+
+
+def tail_tau(means, span, stop, tau_slowest):
+    """Time constant of a tail from the ratio of its successive steps."""
+    steps = np.diff(means)
+    low, high = (factor * tau_slowest for factor in TAU_SPREAD)
+    earlier = float(np.dot(steps[:-1], steps[:-1]))
+    ratio = float(np.dot(steps[1:], steps[:-1])) / earlier if earlier > 0 else np.inf
+    if abs(means[-1] - means[0]) <= QUIET:
+        # a tail that has all but gone: its steps are noise, so tau is only
+        # held to its range, and the fit moves the value by a few uV
+        return min(max(-span / np.log(ratio), low), high) if 0 < ratio < 1 else high
+    if not 0 < ratio < 1:
+        raise MeasureError(f"out before {stop * 1e6:.2f} us is not a decaying tail "
+                           f"(averages {', '.join(f'{mean:.5f}' for mean in means)} V)")
+    tau = -span / np.log(ratio)
+    if not low <= tau <= high:
+        raise MeasureError(f"out before {stop * 1e6:.2f} us decays with {tau * 1e6:.2f} us, outside "
+                           f"{low * 1e6:.2f} to {high * 1e6:.2f} us: the tail is not yet Rf·Cf alone")
+    return tau
+
+
+def settled(time, values, stop, span, tau_slowest, tau=None):
+    """Final value of a tail that ends at stop, with its tau and the amplitude
+    of the tail at stop. Without tau, the tail's own steps give it."""
+    means = block_means(time, values, stop, span, FIT_BLOCKS)
+    if tau is None:
+        tau = tail_tau(means, span, stop, tau_slowest)
+    _, shape = tail_shape(time, stop, span, tau)
+    (final, amplitude), *_ = np.linalg.lstsq(np.column_stack([np.ones(FIT_BLOCKS), shape]), means, rcond=None)
+    if abs(final - means[-1]) > MOVING:
+        raise MeasureError(f"out before {stop * 1e6:.2f} us is still {abs(final - means[-1]) * 1e3:.1f} mV "
+                           f"from its final value, more than {MOVING * 1e3:.0f} mV")
+    return float(final), float(tau), float(amplitude)
+
+
 def endpoint_error(levels, outputs):
     """Largest distance of the outputs from the line through the end points."""
     levels = np.asarray(levels, dtype=float)
@@ -121,25 +187,42 @@ def wake(columns):
     vsense = constant(columns, "vsense")
     twake = constant(columns, "twake")
     span = constant(columns, "tavg")
+    fit_span = constant(columns, "tfit")
+    tau_slowest = constant(columns, "tau")
     base_end, exc_end, sense_end = (constant(columns, name) for name in ("tbase", "texc", "tsense"))
     if not base_end < exc_end < sense_end:
         raise MeasureError("the wake windows are out of order")
-
-    final, low, high = window(time, out, base_end - span, base_end)
-    current, _, _ = window(time, column(columns, "iavdd"), base_end - span, base_end)
-    before = time <= base_end
-    settled = settle_time(time[before], out[before], final, SETTLE_BAND)
-    ready = first_rise(time, column(columns, "ready"), 0.5 * constant(columns, "vddl"))
-    exc, _, _ = window(time, out, exc_end - span, exc_end)
-    sense, _, _ = window(time, out, sense_end - span, sense_end)
     if vsense == 0:
         raise MeasureError("fs_ratio needs a nonzero vsense")
+
+    final, tau, amplitude = settled(time, out, base_end, fit_span, tau_slowest)
+    before = time <= base_end
+
+    # ripple about the fitted tail, which still moves in the last average
+    inside = (time >= base_end - span) & before
+    trend = amplitude * tail_shape(time[inside], base_end, fit_span, tau)[0]
+    ripple = np.ptp(out[inside] - trend)
+
+    # A run whose window ends before out is inside the band takes the time at
+    # which the fitted tail, with half the ripple on it, enters the band.
+    reach = abs(amplitude) + ripple / 2
+    if reach < SETTLE_BAND:
+        settled_at = settle_time(time[before], out[before], final, SETTLE_BAND)
+    elif ripple / 2 < SETTLE_BAND:
+        settled_at = base_end + tau * np.log(abs(amplitude) / (SETTLE_BAND - ripple / 2))
+    else:
+        raise MeasureError(f"the ripple of {ripple * 1e3:.1f} mV leaves out outside its settling band")
+
+    current, _, _ = window(time, column(columns, "iavdd"), base_end - span, base_end)
+    ready = first_rise(time, column(columns, "ready"), 0.5 * constant(columns, "vddl"))
+    exc = settled(time, out, exc_end, fit_span, tau_slowest, tau)[0]
+    sense = settled(time, out, sense_end, fit_span, tau_slowest, tau)[0]
     return {
         "fs_ratio":        (final - vdd / 2) / (vdd * vsense),
-        "settle_us":       (settled - twake) * 1e6,
-        "ripple_mvpp":     (high - low) * 1e3,
+        "settle_us":       (settled_at - twake) * 1e6,
+        "ripple_mvpp":     ripple * 1e3,
         "ready_us":        (ready - twake) * 1e6,
-        "ready_margin_us": (ready - settled) * 1e6,
+        "ready_margin_us": (ready - settled_at) * 1e6,
         "power_mw":        -current * vdd * 1e3,
         "exc_shift_mv":    (exc - final) * 1e3,
         "sense_shift_mv":  (sense - final) * 1e3,
@@ -152,12 +235,13 @@ TRANSFER_PF = (0.0, 1.25, 2.5, 3.75, 5.0)
 def transfer(columns):
     time = column(columns, "time")
     out = column(columns, "out")
-    span = constant(columns, "tavg")
     points = sorted((constant(columns, f"cx{k}"), constant(columns, f"stop{k}")) for k in range(1, 6))
     levels = [cx for cx, _ in points]
     if not np.allclose(levels, TRANSFER_PF):
         raise MeasureError(f"the transfer steps Cx through {levels} pF, expected {list(TRANSFER_PF)}")
-    outputs = [window(time, out, stop - span, stop)[0] for _, stop in points]
+    fit_span = constant(columns, "tfit")
+    tau_slowest = constant(columns, "tau")
+    outputs = [settled(time, out, stop, fit_span, tau_slowest)[0] for _, stop in points]
     error, slope = endpoint_error(levels, outputs)
     figures = {
         "sensitivity_mv_pf": slope * 1e3,
@@ -171,9 +255,10 @@ def transfer(columns):
 def baseline(columns):
     time = column(columns, "time")
     out = column(columns, "out")
-    span = constant(columns, "tavg")
-    base, stray = (window(time, out, stop - span, stop)[0]
-                   for stop in (constant(columns, name) for name in ("stop_base", "stop_stray")))
+    fit_span = constant(columns, "tfit")
+    tau = constant(columns, "tau")
+    base, stray = (settled(time, out, constant(columns, name), fit_span, tau, tau)[0]
+                   for name in ("stop_base", "stop_stray"))
     return {"offset_mv": (base - constant(columns, "vdd") / 2) * 1e3, "sense_shift_mv": (stray - base) * 1e3}
 
 

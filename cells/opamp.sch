@@ -11,8 +11,9 @@ T {Bias mirror} -60 170 0 0 0.4 0.4 {}
 T {10 uA diode, unit
 of every mirror} -40 352 0 0 0.2 0.2 {}
 T {40 uA tail} 220 352 0 0 0.2 0.2 {}
-T {120 uA, 75 degrees in phase 1
-at fast_hot with the Rz zero} 480 352 0 0 0.2 0.2 {}
+T {120 uA quiescent; its gate follows
+first through CB, so it also sources
+the packets of the plate edges} 480 352 0 0 0.2 0.2 {}
 T {Input pair and mirror load} -60 400 0 0 0.4 0.4 {}
 T {320 um2 each for 0.36 mV of pair
 offset sigma, 16 fingers to split
@@ -22,10 +23,15 @@ T {long, so its low gm keeps
 its offset share small} 480 582 0 0 0.2 0.2 {}
 T {matches M3} 740 582 0 0 0.2 0.2 {}
 T {Output stage and compensation} -60 630 0 0 0.4 0.4 {}
+T {2 pF, ten times the gate of M7, so
+its gate takes 0.9 of each step of first} 740 812 0 0 0.2 0.2 {}
+T {500 kOhm holds the mean of gate7
+at the mirror's; corner 150 kHz} 1000 812 0 0 0.2 0.2 {}
 T {wide for saturation
 at out = 0.3 V} -40 812 0 0 0.2 0.2 {}
-T {6.3 kOhm, left-half-plane
-zero near 12 MHz} 220 812 0 0 0.2 0.2 {}
+T {4.4 kOhm, left-half-plane zero near
+17 MHz; 6.3 kOhm left 40 degrees at
+slow_cold once M7 was driven by CB} 220 812 0 0 0.2 0.2 {}
 T {2.4 pF, GBW 25 MHz at tt and 17 MHz
 at ss, 125 C, 1,130 MHz pF with Cf} 480 812 0 0 0.2 0.2 {}
 T {Power-down clamps} -60 860 0 0 0.4 0.4 {}
@@ -75,7 +81,7 @@ model=sg13_hv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 540 320 0 1 {name=l9 sig_type=std_logic lab=out}
-C {lab_pin.sym} 500 290 0 0 {name=l10 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 500 290 0 0 {name=l10 sig_type=std_logic lab=gate7}
 C {lab_pin.sym} 540 260 0 1 {name=l11 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 540 290 0 1 {name=l12 sig_type=std_logic lab=avdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 520 0 0 {name=M1
@@ -140,7 +146,7 @@ C {lab_pin.sym} 20 780 0 1 {name=l31 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 750 0 1 {name=l32 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 260 750 0 0 {name=RZ
 w=1u
-l=24u
+l=17u
 model=rppd
 body=vss
 spiceprefix=X
@@ -158,6 +164,26 @@ spiceprefix=X
 }
 C {lab_pin.sym} 520 720 0 0 {name=l35 sig_type=std_logic lab=comp}
 C {lab_pin.sym} 520 780 0 0 {name=l36 sig_type=std_logic lab=out}
+C {sg13g2_pr/cap_cmim.sym} 780 750 0 0 {name=CB
+model=cap_cmim
+w=36.5u
+l=36.5u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 780 720 0 0 {name=l59 sig_type=std_logic lab=gate7}
+C {lab_pin.sym} 780 780 0 0 {name=l60 sig_type=std_logic lab=first}
+C {sg13g2_pr/rhigh.sym} 1040 750 0 0 {name=RB
+w=0.5u
+l=169u
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1040 720 0 0 {name=l61 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 1040 780 0 0 {name=l62 sig_type=std_logic lab=gate7}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 980 0 0 {name=MC1
 l=0.4u
 w=1u
@@ -209,3 +235,6 @@ C {lab_pin.sym} 780 1250 0 0 {name=l56 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1040 1220 0 0 {name=CW5 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 1040 1190 0 0 {name=l57 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 1040 1250 0 0 {name=l58 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1300 1220 0 0 {name=CW6 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1300 1190 0 0 {name=l63 sig_type=std_logic lab=gate7}
+C {lab_pin.sym} 1300 1250 0 0 {name=l64 sig_type=std_logic lab=vss}

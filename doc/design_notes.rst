@@ -10,9 +10,9 @@ capwake design notes
 =====================
 
 Each failure met while the macro was designed is kept below with its cause
-and its fix. They are listed per block, in the order in which they were met.
-The figures in this section come from block-level runs of the schematic made
-while each block was designed, which were not kept.
+and its fix, per block, in the order in which it was met. Unless a note
+names a run, its figures come from block-level ``signoff sim`` runs of the
+schematic made while the block was designed, which were not kept.
 
 1.1 Sequencer
 -------------
@@ -25,24 +25,82 @@ while each block was designed, which were not kept.
   behaviour (the sequencer sleeps within one cycle) and the bench's reference
   model now expects it.
 
-1.2 opamp and subtractor
-------------------------
+1.2 TIA opamp and core
+----------------------
 
 * Cc of 2.4 pF with a 2.1 kOhm nulling resistor gave only 53 to 57 degrees
   in the precharge follower state. Rz was raised to 6.3 kOhm, which puts the
   left-half-plane zero near 12 MHz.
+* The first cut (Cf = 30 pF, GBW near 5.7 MHz) left the two virtual grounds
+  about 15 mV apart at the end of their phases, because each TIA output
+  ramps between packets and the opamp needs an input error of that slope
+  over 2*pi*GBW to follow it. 10 pF on sense moved out by -50 to +55 mV.
+  Cf is now 60 pF and the opamp has 25 MHz of GBW at tt.
+* A 160/2 um input pair at 20 uA a side gave only 192 uS at ss and 125 C
+  (moderate inversion), 766 MHz*pF of GBW*Cf against 1,040. A 320/1 um pair
+  of the same gate area gives 285 uS, about 1,130 MHz*pF, and an opamp
+  offset sigma of 0.53 mV (30 fixed-seed samples at tt).
+* The plan's 205 uA output stage was not needed once S7 parks the sense
+  node during START, because no TIA follows into the sensor any more. 100 to
+  120 uA left the gap unchanged (2.65 against 2.40 to 2.57 mV at ss, 125 C
+  and 3.3 V) and saves about 0.5 mW. Cutting Rz to 3.1 kOhm raised the gap
+  to 3.75 mV, so Rz stays.
+* At slow_cold a TIA with its input switch open crosses unity gain at
+  108 MHz, above the stability bench's 100 MHz sweep, which therefore found
+  no crossing and printed a margin of zero. The sweep now ends at 1 GHz.
+* In the core_gap bench the values read after an .ac analysis came out
+  empty, because ngspice vectors belong to the plot in which they were made.
+  They are carried as control variables.
+* With Cf = 60 pF, S7 and a class-A output stage, 10 pF on sense still
+  moved out by -13.2 mV at tt with Cx = 0 (a ``signoff sim`` wake run of the
+  extracted core with the inner nodes saved). The plate edge of phase 1
+  pulls TIA1's input down by up to 550 mV, and the 120 uA output stage
+  slews back in about 40 ns, so TIA1's virtual ground averaged 17 mV below
+  vcm over a period; the stray shared that charge and cut the dip, which
+  moved out1 by +20.6 mV. The same dip kicked vcm by 10 to 14 mV through
+  the input pair. The second stage is now class AB: 2 pF from the first
+  stage's output to the gate of the output PMOS, which a 500 kOhm rhigh
+  holds at the mirror's bias below 150 kHz. Recovery fell to about 6 ns,
+  the dip to 363 mV, the mean of TIA1's input to -2.2 mV, and the stray
+  shift to -6.2 mV at tt and -7.7 mV at fast_hot, with the quiescent
+  current, gain and offset unchanged.
+* With the output PMOS driven, Rz = 6.3 kOhm left 39.9 degrees at
+  slow_cold on the extracted core with the input switch open (unity gain
+  near 110 MHz), against 66 degrees on the schematic. An output device of
+  0.5 um with 1 pF of coupling gave 42 degrees. Rz = 4.4 kOhm gives 99
+  degrees there and 73 degrees at fast_hot, and moves the gap at fast_hot
+  from 2.395 to 2.383 mV.
+* A series resistor on the Cs plate (tried on the core bench) cut the dip
+  at Cx = 0 from 409 to 144 mV with 4 kOhm, but doubled it at Cx = 5 pF
+  (110 to 221 mV), so it was not kept.
+
+1.3 Subtracter
+--------------
+
 * The opamp's 40/2 input pair left about 0.14 V of tail headroom in the
-  subtractor at slow_cold, because its inputs reach vcm + 0.36 V. The
-  subtractor uses an 80/1 pair.
+  subtracter at slow_cold, because its inputs reach vcm + 0.36 V. The
+  subtracter uses an 80/1 pair.
 * An integrator servo in the first A0 bench ran away to a false operating
   point. The bench closes the DC loop through a 1e9 H inductor instead.
-* T = vn/(vp - vn) read at DC is corrupted by finite CMRR, so the subtractor's
-  A0 was taken on a loop-broken copy of its amplifier. The phase margins are
-  unaffected.
-* A bias reference shared between amplifiers coupled one loop into another's
-  reading in the stability bench. Each consumer now has its own mirror there.
+* T = vn/(vp - vn) read at DC is corrupted by finite CMRR, so the
+  subtracter's A0 was taken on a loop-broken copy of its amplifier. The
+  phase margins are unaffected.
+* The ripple on out at Cx = 0 (5.02 mV at tt and 5.87 mV at fast_hot in run
+  S1, the first cut's sign-off run) was a copy of vcm. The reference leg held
+  C2 from vcm to the non-inverting input, so out followed every kick on vcm
+  at full size. A rerun of the first cut's wake deck at tt with the inner
+  nodes saved traced the kick to the TIA input pair, through the dip of
+  TIA1's virtual ground in phase 1 (section 1.2). C2 of the reference leg now goes to vss, so that leg
+  sees vcm through a 75 kHz pole and R2 still carries the DC current.
+* With C2 on vss alone the ripple was still 2.55 mV, now the TIA output
+  spike integrated through R1 into C2. 2 pF from each R1 tap to vss adds an
+  800 kHz pole that removes it (0.49 mV at tt and 0.38 mV at slow_cold with
+  Cx = 0, from ``signoff sim`` wake runs of the second cut).
+* The output stage was cut from 90 to 60 uA to win back power for the TIAs.
+  The subtracter's systematic output offset at tt moves from -0.48 to
+  -0.61 mV.
 
-1.3 Midsupply and bias
+1.4 Midsupply and bias
 ----------------------
 
 * A single-stage follower for vcm had about 10 kOhm of closed-loop output
@@ -57,7 +115,7 @@ while each block was designed, which were not kept.
   gap between its gate diodes and its output devices. The replica trim
   brings the static error to about 0.1 mV.
 * Kicks coupled through Cgs and the diode chains into vcm by 8 mV. 6 pF on
-  each gate line, 20 pF on vcm and a 40 uA follower leave about 1.5 mV.
+  each gate line and 20 pF on vcm leave about 1.5 mV.
 * In power-down, clamping the follower gate to avdd drove the input pair
   backwards and drew 181 uA. That gate is now clamped to vss, which also
   removes a 1.1 V overshoot of vcm at start-up.
@@ -71,13 +129,23 @@ while each block was designed, which were not kept.
   Cc give about 70 degrees. 1 pF on the tap slowed vcm's start-up to 6.7 us.
 * A 4 um divider switch dropped the tap by 1.4 mV, so it is 20 um wide.
 * The midsupply loops close inside the cell, so the stability bench breaks
-  them in a probed copy of the cell's netlist. The copy is checked against
-  the cell (operating points within 10 uV, pin impedances within 0.1%)
-  before a margin is printed. The check first passed on operating-point
-  data left over when its impedance analysis failed, so every check value
-  now starts at a failing value.
+  them in a probed copy of the cell's netlist, now made in the build from
+  the cell's own netlist. The copy is checked against the cell (operating
+  points within 10 uV, pin impedances within 0.1%) before a margin is
+  printed. The check first passed on operating-point data left over when
+  its impedance analysis failed, so every check value starts at a failing
+  value. The first generated copy moved only one of the two replica drains,
+  and the replica loop then read -0.5 dB with no crossing, so the check
+  withheld the margin until both drains were moved.
+* To win back power for the TIAs the midsupply went from 199 to 155 uA at
+  tt. Four vcmx driver units left 0.79 mV of vcmx error at fast_hot, so it
+  keeps six. A half-size replica with 4 um current sources put vcmx 1.05 mV
+  off at slow_cold (narrow-width current ratio), so the replica stays full
+  size. A 20 uA vcm follower cut the vcm loop margin to 60 degrees and a
+  5 uA amplifier tail slowed vcm's start-up to 7.7 us, so the cell has a
+  10 uA tail and a 30 uA follower.
 
-1.4 Phase generator, level shifter and switches
+1.5 Phase generator, level shifter and switches
 -----------------------------------------------
 
 * The first delay values gave gaps of 18.7, 10.6 and 12.0 ns at tt. The
@@ -85,55 +153,87 @@ while each block was designed, which were not kept.
   and 96 um, for 15.0, 10.0 and 10.2 ns.
 * A 0.1 ns time step in the phase bench cost 5 minutes per corner. A 10 ns
   maximum step gives the same gaps within 0.03 ns in about 85 s.
+* The whole-macro runs of the first cut stopped now and then with "timestep
+  too small" 20 to 40 ns after a falling clock edge. The node that ngspice
+  names is only the first free unknown of the matrix, and moving the bench
+  mirror's lines made it name clk_run at the same instant. A logging probe
+  on every Newton iterate showed the cause: in a step that crosses a fast
+  clock edge Newton overshoots, small nodes of the phase generator (gate
+  outputs, nodes inside transistor stacks, a gate that fed back its own
+  output) go to tens or thousands of volts, and ngspice retries the step
+  from that diverged value, because the PSP models through OSDI have no
+  voltage limiting. The generator was redrawn without a latch, with 1 um
+  logic, whose iterates stay far smaller, and with weak inverters charging
+  96 fF for its gaps (52 MOS and 4 MIM devices against 82 MOS, 6 rppd and
+  6 MIM). Its iterations per simulated microsecond fell by 38%.
+* The same generator stopped at power-up while both supplies ramped
+  together, because the level shifters had undefined inputs and flipped all
+  at once near avdd = 1.1 V. The 1.2 V supply now ramps before avdd, as
+  the logic supply of the chip does.
+* In precharge the generator now holds p2d alone. After a release with the
+  clock low (the only one the sequencer makes) p2d drops briefly and
+  returns after p2, the normal phase-2 order, with the plates already on
+  vcmx.
 
-1.5 Benches
+1.6 Layout of the core
+----------------------
+
+* Magic writes rppd without the EXTBlock layer, so LVS saw no resistor. A
+  KLayout script adds it to the GDS after Magic.
+* The generators' default vias left small Metal2 pads (M2.d) and notches
+  where 0.3 um wires met 0.4 um pads (M2.b). Wires and pads are 0.4 um and
+  the generators place no vias.
+* Gate stubs came within 0.11 um of the drain columns (M1.b). Each stub now
+  starts at the contact edge.
+* A TopVia1 under 0.62 um gave no cut, because Magic keeps a 0.1 um border,
+  which left the compensation node open in LVS.
+* The tail ties ran outside their well (NW.e1, LU.b), and the top row of the
+  input pair lay over 20 um from a tie (LU.a). The well encloses every tie
+  by 0.62 um and a third tie strip sits above the pair.
+* The pair's right-hand dummy gates missed the tail strip, which split the
+  tail net in LVS. The strips were lengthened.
+* A saved .mag file in Magic's working folder is read back in place of the
+  cell being built, so ``make layout`` starts from an empty folder.
+
+1.7 Benches
 -----------
 
 * ngspice printed every .meas result, and signoff read each one as a
   figure. Intermediate measures are now sent to /dev/null or computed in the
   post script.
 * The whole macro has no DC operating point in ngspice, because the
-  cross-coupled level shifters and the phase generator's latches leave gmin
-  and source stepping without a solution. Every whole-macro bench now starts
-  from a 1 us power-on ramp of the supplies with all nodes at zero (uic),
-  which is also how the chip starts.
+  cross-coupled level shifters leave gmin and source stepping without a
+  solution. Every whole-macro bench starts from a power-on ramp of the
+  supplies with all nodes at zero (uic), which is also how the chip starts.
 * ngspice lowers trtol from 7 to 1 for the whole circuit once it holds an
   XSPICE device, and the sequencer's bridges are such devices. That doubled
   the time points of every whole-macro run. ``set xtrtol=7`` restores the
   default.
-* The bench's bias mirror, an ideal 10 uA sink into a diode-connected PMOS,
-  stopped three whole-macro runs with "timestep too small" on its bare gate
-  line. The gate line is decoupled with 2 pF, as in a real mirror.
 * ``wrdata`` refused columns named as a ``.csparam`` parameter, because the
   name resolved to the one-point constant first. The parameters are passed
   as ``p_NAME`` and copied into time vectors.
-
-2. Open failures
-================
-
-The failures below were met in the first whole-macro runs and are not mended
-yet. Each stands in ``signoff/pending`` with its figure.
-
-* A 10 pF stray on sense moves out by -45.7 mV at Cx = 0 and +40.7 mV at
-  Cx = 5 pF at tt (run S1, the first whole ``signoff run``, schematic), against
-  15 mV. The sign follows Cx - Cs, so it is a gain error. The TIA loop, with
-  2.4 pF of Cc and a feedback factor near 0.5 with the stray, settles the
-  sense node with a time constant of some 60 ns, which leaves a few percent
-  of each packet on the sense node at the end of its 240 ns phase. The opamp
-  needs several times the gain-bandwidth (a smaller Cc or more output
-  current), checked against the phase-margin rows.
-* The ripple on out is 5.02 mV pk-pk at tt and 5.87 mV at fast_hot with
-  Cx = 0, against 5 mV, and under 1.7 mV with Cx = 5 pF (run S1). In the tt
-  run at Cx = 0 a dip of about 1 mV follows p2d each period. Why Cx = 0 is
-  worse than Cx = 5 pF was not run down; the low output of TIA2 there is the
-  first suspect. The subtracter's second pole (R2*C2 = 3.2 us)
-  leaves the 2 MHz component of the TIA sawtooth at about 1.7 mV. A larger
-  C2 and a faster TIA are the candidates.
-* Whole-macro runs stop now and then with "timestep too small" on the gate
-  line of the bench's bias mirror (wake at slow_cold with Cx = 0 at 80 us,
-  transfer at fast_hot and -40 C at 38 us, eight of the sixteen baseline
-  samples, in run S1; transfer at tt and -40 C at 124.5 us in the CI run of
-  commit f0229ae). Those points have no figure. The stops fall 20 to
-  40 ns after a falling clock edge, when p2d closes the plate switches, and
-  began once trtol was raised to 7 and reltol to 1e-3 to make CI affordable.
-  The bench mirror will be isolated from the macro's ibias pin.
+* The whole-macro runs cost 8.6 CPU-seconds per simulated microsecond at
+  tt on the extracted core, of which 84% was device evaluation: Magic
+  writes each finger as its own transistor, 200 or more in the core. The
+  extraction for the benches (``make pex``, ``capwake/netlist.py``) merges
+  identical parallel fingers into one device with m, keeping the junction
+  areas and the wiring capacitance, and the rate fell to 5.5 CPU-seconds;
+  signoff checks that netlist against the schematic before each run.
+* Settling every point to 0.2 mV within the window took 9.5 Rf·Cf for the
+  wake and 5 to 8 Rf·Cf for each transfer step, 2,910 us of whole macro
+  for the CI run, about 365 CPU-minutes. The windows now end once the
+  subtracter and filter poles have died, and ``capwake.measure.settled``
+  fits the last 9 us with one exponential and reads its final value. A
+  first fit took tau from each window's own averages, and refused the exc
+  stray at slow_cold (12.7 us, outside the range), where that window moves
+  by 0.1 mV and its steps are simulator noise; a stray window now takes the
+  tau of the wake step before it, and the baseline takes Rf·Cf at tt.
+* chgtol 1e-12 for the whole-macro decks stopped at power-up with
+  "timestep too small" on the bench mirror's gate; chgtol 1e-13 with
+  reltol 2e-3, vntol 10 uV and abstol 0.1 nA runs and halves the cost
+  (doc/verification.rst, section 3).
+* The stray capacitors waited at mid-supply through 10 MOhm, which takes
+  100 us to charge them, so they were still far from mid-supply when
+  switched in. The kick had not settled in the baseline window (sample 1
+  read -2.63 mV of sense-stray shift where -1.16 mV is right). They now
+  start at vdd/2.

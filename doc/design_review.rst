@@ -152,10 +152,13 @@ as stated. None eases a requirement.
        as a copy of a vcm step at the phase-1 plate edge, passed to out at
        full size by the subtracter's reference leg.
      - serious
-     - The path was traced and cut at its cause (section 3 of
-       ``doc/design_notes.rst``).
+     - The path was traced (section 1.3 of ``doc/design_notes.rst``): the
+       reference leg's C2 goes to vss, 2 pF at each R1 tap filters the TIA
+       output spikes, and the class-AB TIA output stage shrinks the
+       virtual-ground dip that kicked vcm through the input pair.
      - ``wake_ripple`` at every corner; ``vcm_step`` (``midsupply_loop``
-       bench, vcm step after each plate edge, at most 1 mV)
+       bench, the largest vcm excursion in the 250 ns after either plate
+       edge), a stretch row that is printed and gates nothing
    * - 14
      - With the switches parked in phase 2 during START, TIA2 follows into
        17.5 pF of sense capacitance with a feedback factor of one, the

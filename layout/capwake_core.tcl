@@ -385,10 +385,14 @@ hwire m2 $ytl [lindex [columns m7 12] 0] $xout
 set xdb [lindex [columns mb 1] 0]
 hwire m2 $yib $xdb [lindex [columns mc1 1] 0]
 vwire m2 $xdb $yib $ygib
-foreach dev {mt mb m7} { gate_to $dev $ygib }
+foreach dev {mt mb} { gate_to $dev $ygib }
 gate_to mc1 $yen
-hwire m2 $ygib 8.0 [lindex [at m7 G] 0]
 hwire m2 $yen  7.0 [lindex [at mc1 G] 0]
+
+# M7 has a gate line of its own, gate7, above en
+set yg7 [expr {$yen + 0.9}]
+gate_to m7 $yg7
+
 via via2 $xtail $ytl
 vwire m3 $xtail $ytail(0) $ytl
 
@@ -401,7 +405,7 @@ gate_to m6 $yg6
 hwire m2 $yg6 $xfirst [lindex [at m6 G] 0]
 via via2 $xfirst $yg6
 
-place rppd rz [expr {$xfirst + 1.6}] $ytail(0) w 1 l 24 bar 0 vias 0 guard 0
+place rppd rz [expr {$xfirst + 1.6}] $ytail(0) w 1 l 17 bar 0 vias 0 guard 0
 lassign [at rz R2] xr yr
 via via1 $xr $yr
 hwire m2 $yr $xfirst $xr
@@ -420,6 +424,45 @@ lassign [at rz R1] xr yc
 stack $xr $yc 1 5
 topvia $xr $yc
 rect m6 [expr {$xr - 0.9}] [expr {$yc - 0.9}] [expr {$xc1 + 20.0}] [expr {$yc + 0.9}]
+
+# ----------------------------------------------------------------------------
+# opamp: class-AB drive, RB from ibias to gate7 and CB from first
+# ----------------------------------------------------------------------------
+
+# RB: four 42.25 um rhigh bars in series make its 169 um, in the free column
+# beside the pair, with both ends at the top. extblock.py adds the EXTBlock
+# and nSD that Magic leaves out of rhigh.
+set xrb 52.0
+set yrb [expr {$ytail(0) + 1.4}]
+for {set k 0} {$k < 4} {incr k} {
+    place rhigh rb$k [expr {$xrb + $k*2.0}] $yrb w 0.5 l 42.25 bar 0 vias 0 guard 0
+    lassign [at rb$k R1] xtop($k) ytop_rb
+    lassign [at rb$k R2] - ybot_rb
+}
+hwire m1 $ybot_rb $xtop(0) $xtop(1) 0.3
+hwire m1 $ytop_rb $xtop(1) $xtop(2) 0.3
+hwire m1 $ybot_rb $xtop(2) $xtop(3) 0.3
+
+# ibias end up to the extended ibias line, gate7 end up to the M7 gate line
+hwire m2 $ygib 8.0 $xtop(0)
+hwire m2 $yg7 [lindex [at m7 G] 0] $xtop(3)
+foreach {k y} [list 0 $ygib 3 $yg7] {
+    stack $xtop($k) $ytop_rb 1 3
+    vwire m3 $xtop($k) $ytop_rb $y
+    via via2 $xtop($k) $y
+}
+
+# CB above Cc: bottom plate on first by a Metal5 tab, top plate on gate7 by
+# TopMetal1
+lassign [bounds cc] - - - ycb
+place cap_cmim cb [expr {$xout + 2.5}] [expr {$ycb + 1.5}] w 36.5 l 36.5 wmax 80 lmax 80
+lassign [bounds cb] xb1 yb1
+set ytab [expr {$yb1 + 6.0}]
+rect m5 [expr {$xfirst - 0.5}] [expr {$ytab - 1.0}] [expr {$xb1 + 0.3}] [expr {$ytab + 1.0}]
+stack $xfirst $ytab 3 5
+stack $xtop(3) $ytop_rb 3 5
+topvia $xtop(3) $ytop_rb
+rect m6 [expr {$xtop(3) - 0.9}] [expr {$ytop_rb - 0.9}] [expr {$xb1 + 18.0}] [expr {$ytop_rb + 0.9}]
 
 # ----------------------------------------------------------------------------
 # opamp: ports leave at the top on Metal3

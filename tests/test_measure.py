@@ -30,7 +30,8 @@ def exponential_wake(vsense, vdd=3.3, tau=5e-6, ripple=2e-3, exc_shift=4e-3, sen
     ones = np.ones_like(time)
     return {"time": time, "out": vdd / 2 + step * rise + strays + saw, "ready": ready, "iavdd": -0.6e-3 * ones,
             "vdd": vdd * ones, "vddl": 1.2 * ones, "vsense": vsense * ones, "twake": 1e-6 * ones,
-            "tavg": 2e-6 * ones, "tbase": 95e-6 * ones, "texc": 135e-6 * ones, "tsense": 180e-6 * ones}
+            "tavg": 2e-6 * ones, "tfit": 3e-6 * ones, "tau": 8.9e-6 * ones,
+            "tbase": 95e-6 * ones, "texc": 135e-6 * ones, "tsense": 180e-6 * ones}
 
 
 # ----------------------------------------------------------------------------
@@ -77,6 +78,62 @@ def test_settle_time_unsettled_fails():
         measure.settle_time(time, time, 0.0, 0.01)
 
 
+def tail(final, amplitude, tau=7e-6, stop=60e-6, ripple=0.0):
+    """out settling to final as one exponential, amplitude left at stop, with a 1 us sawtooth."""
+    time = np.linspace(0, stop, int(round(stop / 5e-9)) + 1)
+    saw = ripple * (np.mod(time, 1e-6) / 1e-6 - 0.5)
+    return time, final + amplitude * np.exp(-(time - stop) / tau) + saw
+
+
+@pytest.mark.parametrize("amplitude", [8e-3, -8e-3])
+def test_settled_extrapolates_the_tail(amplitude):
+    time, out = tail(1.234, amplitude, ripple=2e-3)
+    final, tau, left = measure.settled(time, out, 60e-6, 3e-6, 8.9e-6)
+    # the sampled sawtooth leaves 5 uV in each average
+    assert final == pytest.approx(1.234, abs=10e-6)
+    assert tau == pytest.approx(7e-6, rel=1e-3)
+    assert left == pytest.approx(amplitude, rel=1e-3)
+
+
+def test_settled_fits_a_small_shift_with_a_given_tau():
+    # 30 uV of tail under 5 uV of simulator noise: its own steps give no tau
+    time, out = tail(0.5, 30e-6)
+    final, tau, _ = measure.settled(time, out + 5e-6 * np.sin(time / 0.7e-6), 60e-6, 3e-6, 8.9e-6, tau=7e-6)
+    assert tau == 7e-6
+    assert final == pytest.approx(0.5, abs=5e-6)
+
+
+def test_settled_refuses_a_tail_that_is_not_yet_one_exponential():
+    # a 2 us pole still 15 mV strong beside the slow one
+    time, out = tail(1.0, 5e-3)
+    out = out + 15e-3 * np.exp(-(time - 60e-6) / 2e-6)
+    with pytest.raises(MeasureError, match="not yet"):
+        measure.settled(time, out, 60e-6, 3e-6, 8.9e-6)
+
+
+def test_settled_refuses_a_tail_still_moving_too_much():
+    time, out = tail(1.0, 150e-3)
+    with pytest.raises(MeasureError, match="still"):
+        measure.settled(time, out, 60e-6, 3e-6, 8.9e-6)
+
+
+@pytest.mark.parametrize("shape", ["ramp", "overshoot"])
+def test_settled_refuses_a_tail_that_does_not_decay(shape):
+    time = np.linspace(0, 60e-6, 12001)
+    if shape == "ramp":
+        out = 1.0 + 100.0 * (time - 60e-6)
+    else:
+        out = 1.0 + 5e-3 * np.sin(2 * np.pi * (time - 50e-6) / 12e-6)
+    with pytest.raises(MeasureError, match="not a decaying"):
+        measure.settled(time, out, 60e-6, 3e-6, 8.9e-6)
+
+
+def test_settled_window_before_the_run_fails():
+    time, out = tail(1.0, 1e-3, stop=8e-6)
+    with pytest.raises(MeasureError, match="outside the run"):
+        measure.settled(time, out, 8e-6, 3e-6, 8.9e-6)
+
+
 @pytest.mark.parametrize("order", [1, -1])
 def test_endpoint_error_picks_the_worst_in_either_order(order):
     levels = [0, 1, 2, 3, 4]
@@ -107,6 +164,27 @@ def test_wake_known_answer(tmp_path, vsense):
     assert figures["power_mw"] == pytest.approx(1.98)
     assert figures["exc_shift_mv"] == pytest.approx(4.0, abs=0.05)
     assert figures["sense_shift_mv"] == pytest.approx(-9.0, abs=0.05)
+
+
+def test_wake_reads_a_tail_still_moving(tmp_path):
+    # 3.6 mV of tail left at tbase, which would add 1.2 mV to a plain ripple reading
+    columns = exponential_wake(1)
+    columns["tbase"] = 40e-6 * np.ones_like(columns["time"])
+    write(tmp_path / "wake.dat", columns)
+    figures = measure.wake(measure.load(tmp_path / "wake.dat"))
+    assert figures["fs_ratio"] == pytest.approx(0.3, abs=1e-5)
+    assert figures["ripple_mvpp"] == pytest.approx(2.0, abs=0.05)
+    assert figures["settle_us"] == pytest.approx((11e-6 + 5e-6 * np.log(0.99 / 9e-3)) * 1e6, abs=0.3)
+
+
+def test_wake_settling_from_the_tail_when_the_window_ends_early(tmp_path):
+    # 12 mV of tail left at tbase: out is still outside the 10 mV band there
+    columns = exponential_wake(1)
+    columns["tbase"] = 33e-6 * np.ones_like(columns["time"])
+    write(tmp_path / "wake.dat", columns)
+    figures = measure.wake(measure.load(tmp_path / "wake.dat"))
+    assert figures["settle_us"] == pytest.approx((11e-6 + 5e-6 * np.log(0.99 / 9e-3)) * 1e6, abs=0.3)
+    assert figures["fs_ratio"] == pytest.approx(0.3, abs=1e-4)
 
 
 @pytest.mark.parametrize("shifts", [(4e-3, -9e-3), (-9e-3, 4e-3)])
@@ -143,16 +221,17 @@ def test_wake_windows_out_of_order_fail(tmp_path):
         measure.wake(measure.load(tmp_path / "wake.dat"))
 
 
-def transfer_run(order):
-    """out steps through the five levels in the given order of Cx, each held 30 us."""
-    time = np.linspace(0, 170e-6, 17001)
+def transfer_run(order, tau=6e-6):
+    """out steps through the levels in the given order of Cx, settling with tau, each held 30 us."""
+    time = np.linspace(0, 170e-6, 34001)
     stops = [50e-6, 80e-6, 110e-6, 140e-6, 170e-6]
     level = {0.0: 1.65 - 0.99, 1.25: 1.65 - 0.495 + 0.004, 2.5: 1.65, 3.75: 1.65 + 0.495 - 0.001, 5.0: 1.65 + 0.99}
-    out = np.full_like(time, level[order[0]])
-    for stop, cx in zip(stops[:-1], order[1:]):
-        out[time > stop] = level[cx]
+    out = np.full_like(time, 1.65)
+    for start, cx in zip([0.0] + stops[:-1], order):
+        after = time > start
+        out[after] = level[cx] + (out[after][0] - level[cx]) * np.exp(-(time[after] - start) / tau)
     ones = np.ones_like(time)
-    columns = {"time": time, "out": out, "tavg": 5e-6 * ones}
+    columns = {"time": time, "out": out, "tfit": 3e-6 * ones, "tau": 8.9e-6 * ones}
     columns.update({f"stop{k + 1}": stop * ones for k, stop in enumerate(stops)})
     columns.update({f"cx{k + 1}": cx * ones for k, cx in enumerate(order)})
     return columns
@@ -164,8 +243,8 @@ def test_transfer_known_answer(tmp_path, order):
     figures = measure.transfer(measure.load(tmp_path / "transfer.dat"))
     assert figures["sensitivity_mv_pf"] == pytest.approx(396.0, abs=0.01)
     assert figures["linearity_pct"] == pytest.approx(0.4 / 1.98 * 100 / 100, rel=1e-3)
-    assert figures["out_cx2p5"] == pytest.approx(1.65)
-    assert figures["out_cx0"] == pytest.approx(1.65 - 0.99)
+    assert figures["out_cx2p5"] == pytest.approx(1.65, abs=10e-6)
+    assert figures["out_cx0"] == pytest.approx(1.65 - 0.99, abs=10e-6)
 
 
 def test_transfer_with_a_missing_level_fails(tmp_path):
@@ -177,14 +256,19 @@ def test_transfer_with_a_missing_level_fails(tmp_path):
 
 
 def test_baseline_offset_and_stray_shift(tmp_path):
-    time = np.linspace(0, 75e-6, 7501)
-    out = np.where(time > 45e-6, 1.6620, 1.6380)
+    # offset and shift each settle with Rf·Cf at tt and end 3 tau into their
+    # windows, 5% of each still to come
+    tau = 7.2e-6
+    time = np.linspace(0, 56.2e-6, 11241)
+    start, base_end, stray_end = 13e-6, 34.6e-6, 56.2e-6
+    out = 1.65 - 12e-3 * (1 - np.exp(-np.clip(time - start, 0, None) / tau))
+    out = out + 24e-3 * (1 - np.exp(-np.clip(time - base_end, 0, None) / tau))
     ones = np.ones_like(time)
-    write(tmp_path / "baseline.dat", {"time": time, "out": out, "vdd": 3.3 * ones, "tavg": 5e-6 * ones,
-                                      "stop_base": 45e-6 * ones, "stop_stray": 75e-6 * ones})
+    write(tmp_path / "baseline.dat", {"time": time, "out": out, "vdd": 3.3 * ones, "tfit": 3e-6 * ones,
+                                      "tau": tau * ones, "stop_base": base_end * ones, "stop_stray": stray_end * ones})
     figures = measure.baseline(measure.load(tmp_path / "baseline.dat"))
-    assert figures["offset_mv"] == pytest.approx(-12.0, abs=1e-6)
-    assert figures["sense_shift_mv"] == pytest.approx(24.0, abs=1e-6)
+    assert figures["offset_mv"] == pytest.approx(-12.0, abs=0.01)
+    assert figures["sense_shift_mv"] == pytest.approx(24.0, abs=0.01)
 
 
 def test_sleep_current_sign(tmp_path):
@@ -209,11 +293,12 @@ def test_garbled_file_fails():
         measure.load(CASES / "garbled_wake.dat")
 
 
-def test_missing_column_fails(tmp_path):
+@pytest.mark.parametrize("name", ["ready", "tfit"])
+def test_missing_column_fails(tmp_path, name):
     columns = exponential_wake(1)
-    del columns["ready"]
+    del columns[name]
     write(tmp_path / "wake.dat", columns)
-    with pytest.raises(MeasureError, match="no column ready"):
+    with pytest.raises(MeasureError, match=f"no column {name}"):
         measure.wake(measure.load(tmp_path / "wake.dat"))
 
 
