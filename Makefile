@@ -132,3 +132,20 @@ crossings: build
 	    signoff sim benches/crossings/crossings.toml $$bench --corner $$corner \
 	        --out build/crossings/$$bench.$$corner || exit 1; \
 	done; done
+
+# ----------------------------------------------------------------------------
+# Settling windows against long ones, outside CI
+# ----------------------------------------------------------------------------
+
+# Long-window copies of the whole-macro decks at every corner, and the
+# difference that each CI window adds to each figure (doc/verification.rst)
+.PHONY: windows
+windows: build
+	python3 benches/windows/make_long.py
+	signoff sim build/windows/long.toml wake_long --corner tt,slow_cold,fast_hot \
+	    --at vsense=-1,1 --out build/windows/wake
+	signoff sim build/windows/long.toml transfer_long --corner tt,slow_cold,fast_hot \
+	    --at vdd=3.3 --at temp=-40,125 --out build/windows/transfer
+	signoff sim build/windows/long.toml baseline_long --corner tt --samples 3 \
+	    --out build/windows/baseline
+	python3 -m benches.windows.compare build/windows/wake build/windows/transfer build/windows/baseline
