@@ -88,7 +88,7 @@ build/osdi/varactor.osdi: sensor/varactor.va
 # Sequencer for d_cosim
 # ----------------------------------------------------------------------------
 
-sim: build/sim/sequencer
+sim: build/sim/sequencer build/sim/sequencer_tb
 
 build/sim/sequencer: rtl/sequencer.sv
 	@mkdir -p $(@D)
@@ -98,10 +98,13 @@ build/sim/sequencer_tb: rtl/sequencer.sv benches/logic/sequencer_tb.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
 
-# the figures only; a run that prints none fails
+# the figures only; a run that prints none fails. signoff may run this at
+# each corner at once, so each run logs into its own folder.
+LOGIC_LOG = $(or $(SIGNOFF_DIR),build/sim)/sequencer_tb.log
+
 logic: build/sim/sequencer_tb
-	@vvp -n $< > build/sim/sequencer_tb.log
-	@grep -E '^(failures|reset_unknown) = [0-9]+$$' build/sim/sequencer_tb.log
+	@vvp -n $< > $(LOGIC_LOG)
+	@grep -E '^(failures|reset_unknown) = [0-9]+$$' $(LOGIC_LOG)
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

@@ -90,7 +90,8 @@ schematic made while the block was designed, which were not kept.
   C2 from vcm to the non-inverting input, so out followed every kick on vcm
   at full size. A rerun of the first cut's wake deck at tt with the inner
   nodes saved traced the kick to the TIA input pair, through the dip of
-  TIA1's virtual ground in phase 1 (section 1.2). C2 of the reference leg now goes to vss, so that leg
+  TIA1's virtual ground in phase 1 (section 1.2). C2 of the reference leg
+  now goes to vss, so that leg
   sees vcm through a 75 kHz pole and R2 still carries the DC current.
 * With C2 on vss alone the ripple was still 2.55 mV, now the TIA output
   spike integrated through R1 into C2. 2 pF from each R1 tap to vss adds an
@@ -232,8 +233,33 @@ schematic made while the block was designed, which were not kept.
   "timestep too small" on the bench mirror's gate; chgtol 1e-13 with
   reltol 2e-3, vntol 10 uV and abstol 0.1 nA runs and halves the cost
   (doc/verification.rst, section 3).
+* In run S2, signoff ran the logic command at each of the three corners at
+  once, although it has no_corners, and the three runs wrote one log file:
+  one read a truncated log and gave no figure. Each run now logs into its
+  own run folder, and the testbench is built with the rest beforehand.
 * The stray capacitors waited at mid-supply through 10 MOhm, which takes
   100 us to charge them, so they were still far from mid-supply when
   switched in. The kick had not settled in the baseline window (sample 1
   read -2.63 mV of sense-stray shift where -1.16 mV is right). They now
   start at vdd/2.
+
+2. Open items
+=============
+
+The items below stand in ``signoff/pending``; none has had a design attempt
+yet.
+
+* At the crossed corners of 3.6 V and 125 C (ss, and ff with wcs
+  passives), the core's tracking gap is 2.85 to 2.98 mV against the
+  project's 2.8 mV, and its sense-stray shift -8.95 to -9.09 mV against
+  7.5 mV (``doc/verification.rst``, section 4). The larger packets of 3.6 V
+  ramp the TIA outputs faster while the GBW is lowest. More GBW at the same
+  phase margin (a wider tail, about 0.1 mW more at tt) is the expected fix;
+  the whole macro was not run at those corners.
+* At -40 C and 3.0 V with ff, sf, fs or ss and bcs passives, the phase
+  bench's gap from p2d's fall to p1's rise after a release of precharge with
+  the clock high is 2.35 to 2.99 ns against 3 ns. The sequencer never
+  releases precharge with the clock high; gating p1 with p2db in the
+  generator would order the two by logic rather than by delay.
+* The Python model, the sequencer's OpenROAD flow, the second circuit fault
+  and the logic fault belong to the next issue.

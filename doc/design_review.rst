@@ -134,10 +134,14 @@ as stated. None eases a requirement.
        moves out by -50 to +55 mV and the transfer bends by up to 1.04%.
      - serious
      - Cf of 60 pF and an opamp of 25 MHz GBW at tt, so GBW*Cf is about
-       1,130 MHz*pF at ss and 125 C.
+       1,130 MHz*pF at ss and 125 C. A class-AB output stage recovers from
+       the virtual-ground dip at the phase-1 plate edge in about 6 ns
+       instead of 40 (``doc/design_notes.rst``, section 1.2). In run S2
+       stray_sense is -8.0 to +6.6 mV and linearity 0.11% at most.
      - ``stray_sense`` and ``linearity`` at every corner; ``tia_gap``
        (``core_gap`` bench, virtual-ground gap at the sense-switch
-       openings, at most 2.8 mV) at every corner
+       openings, at most 2.8 mV) and ``core_sense_shift`` (the core's
+       sense-stray shift, at most 7.5 mV) at every corner
    * - 12
      - The first cut cost 9 to 11 CPU-seconds per simulated microsecond of
        the whole macro, 492 CPU-minutes for one sign-off run, over four
@@ -145,8 +149,10 @@ as stated. None eases a requirement.
      - serious
      - Whole CI held to 200 CPU-minutes. Integration settings, windows and
        the phase generator's device count were set against the figures
-       that they move.
-     - CPU-minutes of each bench in ``doc/verification.rst``
+       that they move; the benches simulate the core's extraction with its
+       fingers merged. Run S2 took 128.3 CPU-minutes.
+     - CPU-minutes of each bench in ``doc/verification.rst``, section 3;
+       the windows against long ones (``make windows``), section 2
    * - 13
      - The ripple at Cx = 0 (5.02 mV at tt, 5.87 mV at fast_hot) was read
        as a copy of a vcm step at the phase-1 plate edge, passed to out at
@@ -174,14 +180,17 @@ as stated. None eases a requirement.
        transfer and stray runs would bring the count to about 5,100 us.
      - serious
      - The stray rows read the wake bench and no whole-macro run is
-       repeated.
-     - CPU-minutes of each bench in ``doc/verification.rst``
+       repeated. Each window ends once the faster poles have died and the
+       Rf·Cf tail is extrapolated: 2,732 us in all.
+     - CPU-minutes of each bench in ``doc/verification.rst``, section 3
    * - 16
      - The tracking gap (largest at Cx = 0) and the TIA offset difference
        (seen at Cx = Cs over mismatch) widen the same gap between the
        virtual grounds, and no single row sees their sum.
      - serious
      - GBW*Cf of 1,040 MHz*pF and a dVos sigma of 0.9 mV are design
-       targets.
+       targets; the core reaches about 1,130 MHz*pF and 0.65 mV (30
+       fixed-seed samples of the core at tt). In run S2 the sum is 8.0 +
+       3.9 = 11.9 mV.
      - goal ``stray_sense_sum``, the worst ``stray_sense`` shift plus the
        worst ``stray_sense_mismatch`` shift, at most 15 mV

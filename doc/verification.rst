@@ -10,47 +10,52 @@ capwake verification
 ==========
 
 Every figure of the specification comes from a plain ngspice deck in
-``benches/`` that ``signoff`` runs at each locked corner. The whole-macro
-decks include ``benches/fixture.inc``, which holds the supplies, the bench
-bias source (a PMOS mirror on avdd that stays on in sleep), the sensor
-varactor, the pad capacitance of the two sensor pins, the 5 pF load on out
-and the sequencer. The sequencer runs in Icarus through d_cosim, and its
-outputs reach the level shifters through 1 kOhm with 1 ns edges.
+``benches/`` that ``signoff`` runs at each locked corner. Two configurations
+run in CI: ``signoff/capwake.toml`` (the whole macro and its blocks) and
+``signoff/capwake_core.toml`` (the drawn core: DRC, LVS, extraction and the
+core's own limits). In both, the core is simulated from its layout:
+``make pex`` extracts it with Magic and merges identical parallel fingers
+into one device (``capwake/netlist.py``), and signoff matches that netlist
+against the schematic before each run. The other blocks are simulated from
+their schematics with estimated wire loads, because they are not drawn.
 
-Each whole-macro deck starts from a 1 us power-on ramp of the supplies with
-every node at zero, because the latches of the level shifters and the phase
-generator leave ngspice's operating point without a solution. The deck
-writes its waveform into its run folder, and ``capwake.measure`` turns it
-into figures. That module is product code, tested in
-``tests/test_measure.py`` on signals with known answers, in both orders where
-it picks a worst, and on missing or garbled input.
+The whole-macro decks include ``benches/fixture.inc``, which holds the
+supplies, the bench bias source (a PMOS mirror on avdd that stays on in
+sleep), the sensor varactor, the pad capacitance of the two sensor pins, the
+5 pF load on out and the sequencer. The sequencer runs in Icarus through
+d_cosim, and its outputs reach the level shifters through 1 kOhm with 1 ns
+edges. Each whole-macro run starts from a power-on ramp with every node at
+zero (dvdd first, then avdd), because the latches of the level shifters
+leave ngspice's operating point without a solution. wake rises at 2 us and
+precharge is released 11 us later, at tstart = 13 us.
 
-The benches and their windows are listed below. Times count from the start
-of the run, and wake rises at 2 us.
+Each whole-macro deck writes its waveform into its run folder, and
+``capwake.measure`` turns it into figures. That module is product code,
+tested in ``tests/test_measure.py`` on signals with known answers, in both
+orders where it picks a worst, and on missing or garbled input.
 
 .. list-table::
    :header-rows: 1
+   :widths: 14 30 30 26
 
    * - Bench
      - Circuit
      - Run
      - Figures
    * - wake
-     - whole macro, Cx of 0 and 5 pF
-     - 95 us, final value over 88 to 95 us
-     - fs_ratio, settle_us, ripple_mvpp, ready_us, ready_margin_us, power_mw
+     - whole macro, Cx of 0 and 5 pF (vsense = -1, +1)
+     - 115.4 us: base window to 62.0 us, 10 pF from exc to ground to
+       84.2 us, then 10 pF from sense to ground to 115.4 us
+     - fs_ratio, settle_us, ripple_mvpp, ready_us, ready_margin_us,
+       power_mw, exc_shift_mv, sense_shift_mv
    * - transfer
-     - whole macro, Cx stepped 0, 1.25, 2.5, 3.75, 5 pF
-     - 170 us, steps at 50, 80, 110 and 140 us, each point averaged over the
-       5 us before the next step
-     - sensitivity_mv_pf, linearity_pct
-   * - strays
-     - whole macro, Cx of 0 and 5 pF
-     - 95 us, 10 pF on exc from 45 to 70 us and on sense from 70 us
-     - exc_shift_mv, sense_shift_mv
+     - whole macro, Cx stepped 2.5, 1.25, 0, 3.75, 5 pF, at 3.3 V and both
+       temperature extremes
+     - 191.0 us, points at 44.2, 79.8, 115.4, 155.4 and 191.0 us
+     - sensitivity_mv_pf, linearity_pct, out at each point
    * - baseline
-     - whole macro, Cx = Cs, 16 fixed-seed mismatch samples
-     - 60 us, 10 pF on sense from 40 us
+     - whole macro, Cx = Cs, 16 fixed-seed mismatch samples at tt
+     - 56.2 us, 10 pF on sense from 34.6 us
      - offset_mv, sense_shift_mv
    * - sleep
      - whole macro, awake from 2 to 6 us
@@ -59,35 +64,337 @@ of the run, and wake rises at 2 us.
    * - startup
      - bias and midsupply from power-down
      - transient
-     - bias_us, vcm_us
+     - bias_us, vcm_us, vcmx_us
    * - stability
-     - capwake_core, subtractor, midsupply at the operating point, switches
-       held in phase 1, phase 2 and precharge
-     - .ac
+     - capwake_core (extracted), subtractor, midsupply at the operating
+       point, switches held in phase 1, phase 2 and precharge
+     - .ac to 1 GHz
      - tia_pm_deg, subtractor_pm_deg, midsupply_pm_deg
+   * - core_stability
+     - capwake_core alone, extracted by signoff from the drawn GDS
+       (``signoff/capwake_core.toml``)
+     - .ac to 1 GHz
+     - the TIA margins of ``capwake_core.limits.toml``
    * - noise
      - capwake_core with subtractor, midsupply and bias, switches held in
        phase 1
      - .noise, 1 Hz to 1 kHz
-     - input_ff_rms (an estimate, see below)
+     - input_ff_rms (an estimate, section 5)
    * - opamp_gain
      - opamp loaded as in the TIA
      - DC sweep of the output
-     - a0_swing_db, a0_mid_db
+     - a0_swing_db, a0_mid_db, offset_mv
    * - midsupply_loop
      - midsupply with plate switches and plates
      - transient
-     - vcmx_error_mv
+     - vcmx_error_mv, vcm_step_mv (stretch, printed only)
    * - phases
      - three level shifters and phase_gen at 2 MHz
-     - transient
+     - 9.4 us transient
      - min_gap_ns, pre_hold_ok, sleep_low_ok, phase_ua
+   * - core_gap
+     - two copies of the core (with and without 10 pF on sense), each with
+       sensor, pads, bias mirrors and the subtracter as load, Cx of 0 and
+       5 pF
+     - 11.9 us transient per Cx
+     - gap_mv (row tia_gap), sense_shift_mv (row core_sense_shift),
+       vg_excursion_mv
    * - logic
      - sequencer RTL in Icarus
      - self-checking testbench with a reference model
      - failures, reset_unknown
 
-2. Estimates
+2. Settled values
+=================
+
+The output settles from power-down and after each step with Rf·Cf, 8.9 us
+at its slowest corner (ss, wcs passives, 125 C), behind the faster poles of
+the subtracter and its filter. Rather than wait until the tail is gone, each
+window ends once the faster poles have died, and
+``capwake.measure.settled`` fits the last three 3 us averages with one
+exponential and reads its final value:
+
+* the wake base and each transfer step take tau from their own averages,
+  which must lie within 0.55 to 1.15 times 8.9 us;
+* the two stray windows of the wake run take the tau of its base window,
+  because a shift of a few millivolts leaves steps that are mostly
+  simulator noise;
+* the baseline's two windows take Rf·Cf at tt (7.2 us), since neither the
+  offset nor the shift moves enough to give its own;
+* a fit that would move the last average by more than 100 mV, a tail that
+  does not decay, or a tau out of range is refused, and the run then gives
+  no figure, which fails its row.
+
+``make windows`` checks this. It writes copies of the three decks whose
+windows are 1.6 to 2 times as long (``benches/windows/make_long.py``), runs
+them at every corner where their rows run, and reads every figure a second
+time from the same waveform where the CI window would end
+(``benches/windows/compare.py``). The runs below were made with
+``signoff sim`` on those copies before the sign-off run, on the same netlists
+and settings as it (the long runs' own figures are not the sign-off's).
+
+.. list-table:: Figures of the long-window runs, and what the CI windows add
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Runs
+     - Largest change from the long window to the CI window
+   * - wake, 3 corners, Cx of 0 and 5 pF
+     - fs_ratio 2e-5; settle_us 0.07 us; ripple_mvpp 0.001 mV;
+       exc_shift_mv 0.12 mV; sense_shift_mv 0.04 mV
+   * - transfer, 3 corners at -40 and 125 C
+     - sensitivity_mv_pf +0.12 mV/pF; linearity_pct 0.011 points; largest
+       point 0.31 mV (slow_cold, 125 C)
+   * - baseline, tt, samples 1 to 3
+     - offset_mv 0.10 mV; sense_shift_mv 0.10 mV
+
+Read as a plain average over their last 2 us, the CI windows of the
+transfer would be off by up to 40 mV, and even the long windows by 1.8 mV
+(slow_cold); the baseline's by 1.4 mV.
+
+3. Simulation cost
+==================
+
+CI may run on 2 cores with a two-hour limit, so the whole of ``.ci/run``
+must fit in 200 CPU-minutes. The first cut's sign-off run took 492
+CPU-minutes (run S1) and the CI run of the first cut 514.
+
+Per simulated microsecond of the whole macro at tt, 84% of ngspice's time
+was device evaluation (its ``rusage`` of a 40 us wake run): about 240 PSP
+transistors through OSDI, 3.8 Newton iterations per time point and a quarter
+of the points rejected. The cost came down in these steps, each checked
+against the figures that it moves:
+
+* ``set xtrtol=7`` (signoff/capwake.toml) undoes ngspice's drop of trtol to
+  1 for circuits with XSPICE devices, which had doubled the time points.
+* The redrawn phase generator (52 instead of 82 MOS, no latch) cut the
+  iterations per microsecond by 38% and removed the "timestep too small"
+  stops (``doc/design_notes.rst``, section 1.5).
+* The benches simulate the core's extraction with merged fingers: 5.5
+  instead of 8.6 CPU-seconds per microsecond at tt.
+* The windows end before Rf·Cf has gone (section 2): 2,732 us of whole
+  macro for the sign-off run, against 4,260 us with the windows of the
+  first cut with Cf = 60 pF, which settled by themselves.
+* The whole-macro decks set reltol 2e-3, vntol 10 uV, abstol 0.1 nA and
+  chgtol 0.1 fC (``benches/fixture.inc``), which halves the time points.
+
+The integration settings were checked on hand-run copies of the wake deck
+cut at 40 us (vsense = -1, the CI netlists frozen at the time of the check,
+run folders outside the repository), against the same run with reltol
+1e-4. out is compared as 0.5 us averages from 15 to 40 us:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Settings
+     - tt
+     - slow_cold
+     - fast_hot
+   * - gear, reltol 1e-3 (before)
+     - 144 s, 0.04 mV
+     - 145 s, 0.01 mV
+     - 128 s, 0.23 mV
+   * - and chgtol 1e-13
+     - 102 s, 0.12 mV
+     - 74 s, 0.05 mV
+     - 80 s, 0.36 mV
+   * - reltol 2e-3, vntol 1e-5, abstol 1e-10, chgtol 1e-13 (kept)
+     - 81 s, 0.17 mV
+     - 63 s, 0.28 mV
+     - 63 s, 0.47 mV
+   * - reltol 1e-3, vntol 1e-5, abstol 1e-10, chgtol 1e-12
+     - stopped at 3.25 us, "timestep too small"
+     -
+     -
+   * - reference, reltol 1e-4
+     - 311 s
+     - 304 s
+     - 300 s
+
+The ripple over the last 2 us moved by 0.016 mV at most. The sleep bench
+at fast_hot, which includes the same settings, gives 0.02686 uA and
+0.26 nA of logic leakage, as before them.
+
+The whole of ``.ci/run`` on a clean clone (run S2, section 6) took 128.3
+CPU-minutes (7,699 s of user and system time of all its processes, from
+``/usr/bin/time``) and 20 minutes of wall time on 8 cores. The table gives
+each bench's runs, simulated microseconds and minutes from the start to
+the end of each run (``python3 -m capwake.cost build/signoff/capwake
+build/signoff/capwake_core``). Each ngspice run is one thread and S2 ran no
+more runs than cores, so these minutes bound each bench's CPU time; they add
+up to 129.1 against the measured 128.3, which also holds the builds, DRC,
+LVS and extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 18 18
+
+   * - Bench
+     - Runs
+     - Simulated us
+     - Minutes
+   * - transfer
+     - 6
+     - 1,146
+     - 49.5
+   * - baseline
+     - 16
+     - 899
+     - 32.5
+   * - wake
+     - 6
+     - 692
+     - 27.3
+   * - fault small_miller_capacitor (stability)
+     - 3
+     - .ac
+     - 4.9
+   * - stability
+     - 3
+     - .ac
+     - 4.1
+   * - midsupply_loop
+     - 3
+     - transient
+     - 4.0
+   * - core_gap
+     - 3
+     - transient
+     - 2.9
+   * - phases
+     - 3
+     - transient
+     - 1.5
+   * - startup
+     - 3
+     - transient
+     - 1.2
+   * - core_stability (capwake_core.toml)
+     - 3
+     - .ac
+     - 0.7
+   * - sleep
+     - 1
+     - 30
+     - 0.3
+   * - opamp_gain
+     - 3
+     - DC
+     - 0.2
+   * - noise
+     - 3
+     - .noise
+     - 0.1
+   * - logic
+     - 3
+     - Icarus
+     - 0.0
+   * - all benches
+     -
+     - 2,767
+     - 129.1
+
+On a 2-core machine the same run needs about 64 minutes of wall time plus
+the builds, inside the two-hour limit. signoff runs the logic command once
+for each corner although it has no_corners; each run now logs into its own
+folder, because three runs that shared one log file made one of them fail
+in S2's first attempt (section 6).
+
+4. Crossed corners
+==================
+
+The locked corners move process, supply, temperature and passives
+together. ``make crossings`` runs each block's shortest bench once at the
+crossings that the specification's ranges allow (``benches/crossings/``),
+outside CI. The whole-macro benches are not run there. Results, from
+``signoff sim`` runs of the second cut with the class-AB TIA (the
+midsupply, startup and phases runs date from before that change, which
+does not touch those blocks):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 12 12 12 12 12
+
+   * - Corner
+     - a0_swing / a0_mid (dB)
+     - tia / sub / mid margin (deg)
+     - gap_mv (2.8)
+     - core sense_shift_mv (7.5)
+     - vcmx_error_mv (1) / vcm_step_mv
+     - vcm_us (no row)
+     - min_gap_ns (3)
+   * - ss, 125 C, 3.6 V
+     - 74.1 / 88.3
+     - 85.4 / 79.4 / 67.6
+     - 2.98 (miss)
+     - -8.95 (miss)
+     - 0.10 / 11.3
+     - 7.79
+     - 5.49
+   * - ff, -40 C, 3.0 V
+     - 84.9 / 89.3
+     - 82.9 / 74.6 / 65.3
+     - 1.24
+     - -3.66
+     - 0.25 / 11.2
+     - 4.25
+     - 2.35 (miss)
+   * - ss, -40 C, 3.0 V, bcs passives
+     - 84.6 / 89.3
+     - 88.2 / 73.3 / 65.6
+     - 1.30
+     - -3.59
+     - 0.26 / 10.5
+     - 5.26
+     - 2.90 (miss)
+   * - ff, 125 C, 3.6 V, wcs passives
+     - 73.9 / 87.6
+     - 82.3 / 80.7 / 67.2
+     - 2.85 (miss)
+     - -9.09 (miss)
+     - 0.34 / 12.0
+     - 7.65
+     - 4.46
+   * - sf, -40 C, 3.0 V
+     - 84.9 / 89.7
+     - 92.0 / 80.5 / 66.7
+     - 1.37
+     - -4.17
+     - 0.27 / 10.5
+     - 5.21
+     - 2.99 (miss)
+   * - fs, -40 C, 3.0 V
+     - 84.9 / 89.6
+     - 90.4 / 81.4 / 66.7
+     - 1.40
+     - -4.28
+     - 0.27 / 10.6
+     - 5.12
+     - 2.88 (miss)
+
+The limits are those of ``signoff/capwake.toml`` (in brackets). The
+startup row's bias_us was 0.074 to 0.083 us against 10 us everywhere;
+vcm_us, the time for vcm to settle, has no row and stays inside the 10 us of
+START. The precharge and sleep flags of the phases bench held at every
+crossing.
+
+The misses stand in ``signoff/pending`` under keys of the project's own
+(``crossings:ROW:CORNER``):
+
+* phase_gap at ff, ss, sf and fs with -40 C and 3.0 V: 2.35 to 2.99 ns
+  against 3 ns. The smallest gap is from p2d's fall to p1's rise after
+  precharge is released with the clock high, a case the bench makes on
+  purpose but the sequencer never does: clk_run stays low through START and
+  its first pulse comes half a period after the release. Every gap of the
+  running phases is larger.
+* tia_gap (2.98 and 2.85 mV against 2.8 mV) and core_sense_shift (-8.95 and
+  -9.09 mV against 7.5 mV) at ss, 125 C, 3.6 V and at ff with wcs passives,
+  125 C, 3.6 V. Both rows are the project's halves of the 15 mV stray_sense
+  budget; 3.6 V makes the largest packets and the fastest output ramps at
+  the lowest GBW. The whole macro was not run there.
+
+5. Estimates
 ============
 
 ngspice has no periodic noise analysis and its devices are silent in a
@@ -95,28 +402,18 @@ transient. The noise figure is therefore a .noise estimate with the switches
 held in phase 1, referred to the input through the ideal sensitivity
 0.5*Rf*f*vdd. It does not include noise folded by the sampling.
 
-3. Simulation cost
-==================
+6. Runs
+=======
 
-The first whole ``signoff run`` (run S1) took 68.6 minutes of wall time and
-492 CPU-minutes on 8 cores, with the whole-macro runs in parallel. One
-simulated microsecond of the whole macro costs 9 to 11 CPU-seconds at tt
-once the phase clock runs (a 75 us baseline run at tt, made with
-``signoff sim`` before S1, took 13.2 minutes beside seven other runs), and
-about a third of that during START. In that same run the time points crowd into the 40 ns after each
-phase edge, about 250 of the 300 points of a period (its waveform file was
-read point by point).
-
-Two settings bring the cost there. ``set xtrtol=7`` undoes ngspice's drop of
-trtol to 1 for circuits with XSPICE devices, which had doubled the Newton
-iterations, and reltol is 1e-3. The 30-minute CI aim is not met. The windows
-were cut to what each row needs (wake 95 us, strays 95 us, baseline with its
-sense stray 60 us, transfer 170 us), and the circuit fault was aimed at the
-stability row, an .ac run, rather than at a whole-macro transient. The
-transfer bench gets 60 minutes a run, because its 170 us overran the default
-30 minutes under load.
-
-The same settings let ngspice stop some whole-macro runs with "timestep too
-small", always 20 to 40 ns after a falling clock edge, when p2d closes the
-plate switches. Those runs give no figure, and their rows stand open in
-``signoff/pending``.
+* S1: the first whole ``signoff run signoff/capwake.toml`` of the first
+  cut (Cf = 30 pF, schematic netlists), 492 CPU-minutes.
+* S2: ``.ci/run`` on a clean clone of commit 18a1008 (second cut, class-AB
+  TIA, core extracted), with an empty HOME. Every row of the
+  specification that is built gave a figure at every corner and sample.
+  It ended in SIGNOFF FAIL for capwake: the rows of the model and the flow
+  are not built (pending), and the logic command failed in one of its three
+  runs on a log file that they shared. ``signoff/capwake_core.toml`` ended
+  in SIGNOFF PASS. The README's figures and section 3's minutes come from
+  S2.
+* S3: ``.ci/run`` on a clean clone of the commit that fixed the logic log
+  (section 7).

@@ -9,11 +9,11 @@ sensor on a tyre-pressure chip, built with the sg13_hv devices of IHP SG13G2
 for a 3.0 to 3.6 V supply and -40 to 125 C. It is a stray-immune symmetrical
 charge-transfer converter. The sensor Cx and an on-chip reference Cs = 2.5 pF
 share the sense node, their driven plates are stepped in antiphase by Vdd/2,
-and two transimpedance amplifiers (Rf = 120 kOhm, Cf = 30 pF) average the
+and two transimpedance amplifiers (Rf = 120 kOhm, Cf = 60 pF) average the
 charging and discharging packets. A resistive subtracter of gain 0.5 takes
 their difference and adds a second filter pole. A 1.2 V sequencer wakes the
-macro, precharges the filter nodes to Vdd/2, starts the 2 MHz phase clock and
-raises ready.
+macro, precharges the filter nodes to Vdd/2 while S7 parks the sense node
+on vcm, starts the 2 MHz phase clock and raises ready.
 
     out = Vcm + 0.5 * Rf * f * Vdd * (Cx - Cs)        396 mV/pF at 3.3 V, 2 MHz
 
@@ -24,7 +24,8 @@ Semiconductors 33(6), 2012), sections 2 and 3.
 ## 1. Block diagram
 
 The macro is built from the cells below. Leaf cells are xschem schematics in
-`cells/`, the core and the top level are SPICE subcircuits in `spice/`.
+`cells/`, the core and the top level are SPICE subcircuits in `spice/`. The
+core is drawn by one Magic Tcl script, `layout/capwake_core.tcl`.
 
 ```
             dvdd (1.2 V)                          avdd (3.0 to 3.6 V)
@@ -39,14 +40,15 @@ The macro is built from the cells below. Leaf cells are xschem schematics in
           exc o--S1 avdd / S2 vcmx        +-- S5 --> TIA1 (opamp, Rf || Cf) --> out1 --+
    sensor  Cx                 sense o-----+                                             +--> subtractor --> out
           ref --S3 vss  / S4 vcmx --Cs----+-- S6 --> TIA2 (opamp, Rf || Cf) --> out2 --+       (gain 0.5, 5 pF load)
+                                          +-- S7 --> vcm (precharge only)
 ```
 
 | Cell | Form | Contents |
 |---|---|---|
-| opamp | xschem | Two-stage Miller amplifier, PMOS input pair, power-down |
+| opamp | xschem | Two-stage Miller amplifier, PMOS input pair, class-AB output stage, power-down |
 | cmos_switch | xschem | Transmission gate with half-size dummies on both sides |
-| capwake_core | SPICE | Two TIAs, switches S1 to S6, Cs |
-| subtractor | xschem | Two-stage Miller amplifier with R1 = 400 kOhm, R2 = 200 kOhm, C2 = 16 pF |
+| capwake_core | SPICE, drawn | Two TIAs with Rf, Cf and precharge switches, S1 to S7, Cs |
+| subtractor | xschem | Two-stage Miller amplifier with R1 = 400 kOhm, R2 = 200 kOhm, C2 = 16 pF; the reference leg's C2 goes to vss and 2 pF at each R1 tap |
 | midsupply | xschem | rhigh divider, vcm buffer, class-AB vcmx follower with replica trim |
 | bias | xschem | Series switch at ibias, cascoded mirror to four branches |
 | phase_gen | xschem | Four-phase non-overlap generator and switch drivers |
@@ -67,68 +69,85 @@ domain.
 | ibias | input | | 10 uA bench current sunk into the macro |
 | clk_run | input | dvdd | Gated 2 MHz clock from the sequencer |
 | enable | input | dvdd | High powers every path |
-| precharge | input | dvdd | High shorts Cf and C2 and parks the switches in phase 2 |
+| precharge | input | dvdd | High shorts Cf and C2, holds the plates on vcmx, opens S5 and S6 and parks sense on vcm through S7 |
 | exc | output | avdd | Driven plate of the sensor |
 | sense | inout | avdd | Sense plate of the sensor, a virtual ground |
 | out | output | avdd | Vcm + 396 mV/pF (Cx - Cs) at 3.3 V, loaded by 5 pF |
 
 ## 3. Results
 
-The figures below come from run S1, the first whole `signoff run
-signoff/capwake.toml` of the first cut (the transfer rows from the CI run of
-commit f0229ae, which let the transfer runs finish; its other figures equal
-S1's), on the schematic netlists with
-estimated wire loads (no layout is extracted yet). Each figure is the worst
-over the corners that the row runs at, and a row that is not met stands in
-`signoff/pending` with its reason. Only a run whose last line reads SIGNOFF
-PASS is signed off, and this one is not.
+The figures below come from run S2, `.ci/run` on a clean clone of commit
+18a1008 (`doc/verification.rst`, section 6). The core (both TIAs, S1 to S7,
+Cs) is simulated from its drawn layout, extracted with Magic; the other
+blocks from their schematics with estimated wire loads, since they are not
+drawn. stability_tia, tia_gap, core_sense_shift and noise use the same
+extraction; opamp_a0_swing and opamp_a0_mid read the opamp's schematic. Each
+figure is the worst over the corners that the row runs at, and a row that is
+not met stands in `signoff/pending` with its reason. Only a run whose last
+line reads SIGNOFF PASS is signed off; S2's reads SIGNOFF FAIL, because the
+model and flow rows are not built yet and the logic bench ran into a shared
+log file (fixed since, section 6 of `doc/verification.rst`).
 
-| Row | Limit | Run S1, schematic | State |
+| Row | Limit | Run S2 (extracted core) | State |
 |---|---|---|---|
-| function_tt | 0.22 to 0.379 V/V | 0.3035 to 0.3107 | met |
-| function | 0.22 to 0.379 V/V | 0.2517 to 0.3160, slow_cold at Cx = 0 not measured | open |
-| wake_settle | 100 us | 30.9 to 38.9 us, slow_cold at Cx = 0 not measured | open |
-| wake_ripple | 5 mV pk-pk | 5.87 mV at fast_hot with Cx = 0 | open |
-| ready_time | 100 us | 80.8 to 81.3 us, slow_cold at Cx = 0 not measured | open |
-| ready_margin | 0 us or more | 42.3 us or more, slow_cold at Cx = 0 not measured | open |
-| active_power | 3.2 mW at tt | 2.26 mW | met |
-| sensitivity | 290 to 500 mV/pF | 374.9 to 456.1 on four runs (CI run of f0229ae), fast_hot and tt at -40 C not measured | open |
-| linearity | 1% of 1.98 V | 1.04% at slow_cold, 125 C (CI run of f0229ae) | open |
-| stray_exc | 15 mV | -8.4 to +4.4 mV | met |
-| stray_sense | 15 mV | -49.7 to +55.3 mV | open |
-| baseline | 50 mV, 16 samples | -11.0 to +0.24 mV on 8 samples, 8 not measured | open |
-| stray_sense_mismatch | 15 mV, 16 samples | -1.9 to +11.5 mV on 8 samples, 8 not measured | open |
-| sleep_current | 1 uA at fast_hot | 0.036 uA (dvdd leakage 0.26 nA) | met |
-| stability_tia | 55 degrees | 68.8 degrees | met |
-| stability_subtractor | 55 degrees | 75.7 degrees | met |
-| stability_midsupply | 55 degrees | 70.0 degrees | met |
-| startup | 10 us | 0.077 us | met |
-| noise (stretch, .noise estimate) | 10 fF rms | 0.057 fF rms | met |
-| logic_bench, logic_reset | 0 | 0, 0 | met |
-| opamp_a0_swing, opamp_a0_mid | 60 dB, 70 dB | 69.1 dB, 82.9 dB | met |
-| vcmx_error | 1 mV | 0.24 mV | met |
-| phase_gap | 3 ns | 8.46 ns | met |
-| model_agreement, flow rows | | not built yet | open |
+| function_tt | 0.22 to 0.379 V/V | 0.3007 to 0.3013 | met |
+| function | 0.22 to 0.379 V/V | 0.2495 to 0.3608 | met |
+| wake_settle | 100 us | 42.2 to 57.6 us | met |
+| wake_ripple | 5 mV pk-pk | 0.209 mV (fast_hot, Cx = 0) | met |
+| ready_time | 100 us | 81.25 us | met |
+| ready_margin | 0 us or more | 23.7 us (slow_cold, Cx = 0) | met |
+| active_power | 3.2 mW at tt | 2.05 mW | met |
+| sensitivity | 290 to 500 mV/pF | 353.9 to 446.7 | met |
+| sensitivity_stretch (stretch) | 356.4 to 435.6 mV/pF | 353.9 (fast_hot, -40 C) and 446.7 (slow_cold, 125 C) outside | missed, printed |
+| linearity | 1% of 1.98 V | 0.112% | met |
+| stray_exc | 15 mV | -0.18 to +0.23 mV | met |
+| stray_sense | 15 mV | -8.03 to +6.58 mV | met |
+| baseline | 50 mV, 16 samples | -12.3 to +4.3 mV | met |
+| stray_sense_mismatch | 15 mV, 16 samples | -3.87 to +2.52 mV | met |
+| goal stray_sense_sum | 15 mV | 11.9 mV | met |
+| sleep_current | 1 uA at fast_hot | 0.027 uA (dvdd leakage 0.26 nA) | met |
+| stability_tia | 55 degrees | 73.1 degrees | met |
+| stability_subtractor | 55 degrees | 68.2 degrees | met |
+| stability_midsupply | 55 degrees | 66.4 degrees | met |
+| startup | 10 us | 0.075 us | met |
+| noise (stretch, .noise estimate) | 10 fF rms | 0.053 fF rms | met |
+| opamp_a0_swing, opamp_a0_mid | 60 dB, 70 dB | 73.5 dB, 86.6 dB | met |
+| tia_gap | 2.8 mV | 2.38 mV | met |
+| core_sense_shift | 7.5 mV | -6.48 mV | met |
+| vcmx_error | 1 mV | 0.37 mV | met |
+| vcm_step (stretch, printed) | none | 6.5 to 8.3 mV | printed |
+| phase_gap | 3 ns | 3.59 ns | met |
+| phase_precharge_hold, phase_sleep_low | 1 | 1, 1 | met |
+| logic_bench, logic_reset | 0 | 0, 0 in the two runs that finished | met |
+| model_agreement, flow rows, logic_leakage, average_current | | not built yet | open |
 
-"Not measured" means that ngspice stopped that run with "timestep too small"
-or that the run overran its time limit. The open design work is kept in
-`doc/design_notes.rst`, the review findings and their coverage in
-`doc/design_review.rst`, and the benches and simulation cost in
-`doc/verification.rst`.
+The drawn core (`signoff/capwake_core.toml`) passes DRC and LVS and its
+own limits in S2 (SIGNOFF PASS), and its planted layout fault is caught.
+Outside CI, the block benches at the crossed corners miss phase_gap,
+tia_gap and core_sense_shift at a few crossings; those misses stand in
+`signoff/pending` and in `doc/verification.rst`, section 4. The open design
+work is kept in `doc/design_notes.rst`, the review findings and their
+coverage in `doc/design_review.rst`, and the benches, windows and simulation
+cost in `doc/verification.rst`.
 
 ## 4. Building and testing
 
 The project needs the tools below on PATH, with the IHP SG13G2 kit under
 `$PDK_ROOT/ihp-sg13g2`: xschem, ngspice with OSDI and d_cosim, OpenVAF,
-Icarus Verilog, Python 3 with NumPy and pytest, and `signoff`, the sign-off
-command of this machine. `signoff` judges every row of the specification;
-only a run whose last line reads SIGNOFF PASS is signed off.
+Icarus Verilog, Magic, Netgen, KLayout, Python 3 with NumPy and pytest, and
+`signoff`, the sign-off command of this machine. `signoff` judges every row
+of the specification; only a run whose last line reads SIGNOFF PASS is
+signed off.
 
 | Command | What it does |
 |---|---|
-| `make build` | Netlists the xschem cells, compiles the sensor model and the sequencer |
+| `make build` | Netlists the xschem cells, compiles the sensor model and the sequencer, draws the core and extracts it |
 | `make` | Builds, then runs the wake bench at tt and prints its figures |
-| `make test` | The test command: the project's own tests, then `signoff run signoff/capwake.toml` whole, then the open items in `signoff/pending` |
+| `make test` | The test command: the project's own tests, then `signoff run` on `signoff/capwake.toml` and `signoff/capwake_core.toml`, then the open items in `signoff/pending` |
 | `make logic` | The sequencer's self-checking testbench in Icarus |
+| `make layout`, `make pex` | The core's GDS from `layout/capwake_core.tcl`, and its extraction with merged fingers for the benches |
+| `make layout-png` | Redraws `doc/capwake_core.png` from the GDS |
+| `make crossings` | Block benches at the crossed corners, outside CI (`doc/verification.rst`, section 4) |
+| `make windows` | Long-window copies of the whole-macro benches against the CI windows, outside CI (section 2) |
 
 CI runs `.ci/run`, which installs what the tests use and calls `make test`.
