@@ -136,7 +136,7 @@ as stated. None eases a requirement.
      - Cf of 60 pF and an opamp of 25 MHz GBW at tt, so GBW*Cf is about
        1,130 MHz*pF at ss and 125 C. A class-AB output stage recovers from
        the virtual-ground dip at the phase-1 plate edge in about 6 ns
-       instead of 40 (``doc/design_notes.rst``, section 1.2). In run S2
+       instead of 40 (``doc/design_notes.rst``, section 1.2). In run S3
        stray_sense is -8.0 to +6.6 mV and linearity 0.11% at most.
      - ``stray_sense`` and ``linearity`` at every corner; ``tia_gap``
        (``core_gap`` bench, virtual-ground gap at the sense-switch
@@ -150,7 +150,7 @@ as stated. None eases a requirement.
      - Whole CI held to 200 CPU-minutes. Integration settings, windows and
        the phase generator's device count were set against the figures
        that they move; the benches simulate the core's extraction with its
-       fingers merged. Run S2 took 128.3 CPU-minutes.
+       fingers merged. Run S3 took 131.2 CPU-minutes.
      - CPU-minutes of each bench in ``doc/verification.rst``, section 3;
        the windows against long ones (``make windows``), section 2
    * - 13
@@ -190,7 +190,7 @@ as stated. None eases a requirement.
      - serious
      - GBW*Cf of 1,040 MHz*pF and a dVos sigma of 0.9 mV are design
        targets; the core reaches about 1,130 MHz*pF and 0.65 mV (30
-       fixed-seed samples of the core at tt). In run S2 the sum is 8.0 +
+       fixed-seed samples of the core at tt). In run S3 the sum is 8.0 +
        3.9 = 11.9 mV.
      - goal ``stray_sense_sum``, the worst ``stray_sense`` shift plus the
        worst ``stray_sense_mismatch`` shift, at most 15 mV

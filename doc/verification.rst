@@ -216,15 +216,15 @@ The ripple over the last 2 us moved by 0.016 mV at most. The sleep bench
 at fast_hot, which includes the same settings, gives 0.02686 uA and
 0.26 nA of logic leakage, as before them.
 
-The whole of ``.ci/run`` on a clean clone (run S2, section 6) took 128.3
-CPU-minutes (7,699 s of user and system time of all its processes, from
+The whole of ``.ci/run`` on a clean clone (run S3, section 6) took 131.2
+CPU-minutes (7,870 s of user and system time of all its processes, from
 ``/usr/bin/time``) and 20 minutes of wall time on 8 cores. The table gives
 each bench's runs, simulated microseconds and minutes from the start to
 the end of each run (``python3 -m capwake.cost build/signoff/capwake
-build/signoff/capwake_core``). Each ngspice run is one thread and S2 ran no
+build/signoff/capwake_core``). Each ngspice run is one thread and S3 ran no
 more runs than cores, so these minutes bound each bench's CPU time; they add
-up to 129.1 against the measured 128.3, which also holds the builds, DRC,
-LVS and extraction.
+up to 130.7 against the measured 131.2, which also holds the builds, DRC,
+LVS and extraction. Run S2 gave 128.3 CPU-minutes in all.
 
 .. list-table::
    :header-rows: 1
@@ -237,39 +237,39 @@ LVS and extraction.
    * - transfer
      - 6
      - 1,146
-     - 49.5
+     - 47.9
    * - baseline
      - 16
      - 899
-     - 32.5
+     - 30.2
    * - wake
      - 6
      - 692
-     - 27.3
+     - 28.2
    * - fault small_miller_capacitor (stability)
      - 3
      - .ac
-     - 4.9
+     - 5.0
    * - stability
      - 3
      - .ac
-     - 4.1
+     - 5.4
    * - midsupply_loop
      - 3
      - transient
-     - 4.0
+     - 4.9
    * - core_gap
      - 3
      - transient
-     - 2.9
+     - 4.3
    * - phases
      - 3
      - transient
-     - 1.5
+     - 1.9
    * - startup
      - 3
      - transient
-     - 1.2
+     - 1.7
    * - core_stability (capwake_core.toml)
      - 3
      - .ac
@@ -291,15 +291,15 @@ LVS and extraction.
      - Icarus
      - 0.0
    * - all benches
-     -
+     - 
      - 2,767
-     - 129.1
+     - 130.7
 
-On a 2-core machine the same run needs about 64 minutes of wall time plus
+On a 2-core machine the same run needs about 66 minutes of wall time plus
 the builds, inside the two-hour limit. signoff runs the logic command once
 for each corner although it has no_corners; each run now logs into its own
 folder, because three runs that shared one log file made one of them fail
-in S2's first attempt (section 6).
+in run S2 (section 6).
 
 4. Crossed corners
 ==================
@@ -413,7 +413,10 @@ held in phase 1, referred to the input through the ideal sensitivity
   It ended in SIGNOFF FAIL for capwake: the rows of the model and the flow
   are not built (pending), and the logic command failed in one of its three
   runs on a log file that they shared. ``signoff/capwake_core.toml`` ended
-  in SIGNOFF PASS. The README's figures and section 3's minutes come from
-  S2.
-* S3: ``.ci/run`` on a clean clone of the commit that fixed the logic log
-  (section 7).
+  in SIGNOFF PASS.
+* S3: ``.ci/run`` on a clean clone of commit 1e9ecd1, which gives the
+  logic command a log of its own, with an empty HOME: exit 0, SIGNOFF OPEN
+  for capwake (only the pending model and flow rows fail) and SIGNOFF PASS
+  for capwake_core, 131.2 CPU-minutes. Every figure of ``values.csv`` equals
+  S2's; the logic rows now have all three runs. The README's figures and
+  section 3's minutes come from S3.

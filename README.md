@@ -76,19 +76,19 @@ domain.
 
 ## 3. Results
 
-The figures below come from run S2, `.ci/run` on a clean clone of commit
-18a1008 (`doc/verification.rst`, section 6). The core (both TIAs, S1 to S7,
+The figures below come from run S3, `.ci/run` on a clean clone of commit
+1e9ecd1 (`doc/verification.rst`, section 6). The core (both TIAs, S1 to S7,
 Cs) is simulated from its drawn layout, extracted with Magic; the other
 blocks from their schematics with estimated wire loads, since they are not
 drawn. stability_tia, tia_gap, core_sense_shift and noise use the same
 extraction; opamp_a0_swing and opamp_a0_mid read the opamp's schematic. Each
 figure is the worst over the corners that the row runs at, and a row that is
 not met stands in `signoff/pending` with its reason. Only a run whose last
-line reads SIGNOFF PASS is signed off; S2's reads SIGNOFF FAIL, because the
-model and flow rows are not built yet and the logic bench ran into a shared
-log file (fixed since, section 6 of `doc/verification.rst`).
+line reads SIGNOFF PASS is signed off; S3's reads SIGNOFF OPEN for capwake,
+because the model and flow rows are not built yet, and SIGNOFF PASS for
+capwake_core. The whole of `.ci/run` took 131.2 CPU-minutes.
 
-| Row | Limit | Run S2 (extracted core) | State |
+| Row | Limit | Run S3 (extracted core) | State |
 |---|---|---|---|
 | function_tt | 0.22 to 0.379 V/V | 0.3007 to 0.3013 | met |
 | function | 0.22 to 0.379 V/V | 0.2495 to 0.3608 | met |
@@ -118,11 +118,11 @@ log file (fixed since, section 6 of `doc/verification.rst`).
 | vcm_step (stretch, printed) | none | 6.5 to 8.3 mV | printed |
 | phase_gap | 3 ns | 3.59 ns | met |
 | phase_precharge_hold, phase_sleep_low | 1 | 1, 1 | met |
-| logic_bench, logic_reset | 0 | 0, 0 in the two runs that finished | met |
+| logic_bench, logic_reset | 0 | 0, 0 | met |
 | model_agreement, flow rows, logic_leakage, average_current | | not built yet | open |
 
 The drawn core (`signoff/capwake_core.toml`) passes DRC and LVS and its
-own limits in S2 (SIGNOFF PASS), and its planted layout fault is caught.
+own limits in S3 (SIGNOFF PASS), and its planted layout fault is caught.
 Outside CI, the block benches at the crossed corners miss phase_gap,
 tia_gap and core_sense_shift at a few crossings; those misses stand in
 `signoff/pending` and in `doc/verification.rst`, section 4. The open design
