@@ -291,7 +291,7 @@ LVS and extraction. Run S2 gave 128.3 CPU-minutes in all.
      - Icarus
      - 0.0
    * - all benches
-     - 
+     -
      - 2,767
      - 130.7
 
