@@ -15,11 +15,11 @@
 * Windows
 * ----------------------------------------------------------------------------
 
-* The base window ends once out is inside the 10 mV settling band at every
-* corner (59.6 us at slow_cold), so that settle_us is read from the waveform.
-* The exc stray moves out by well under 1 mV, and the sense stray's shift of
-* up to 15 mV comes with a second pole near 3.5 us, which its window outlasts
-* before the fit.
+* The base window ends 60 us after wake, once out is inside the 10 mV
+* settling band at every corner (57.6 us at slow_cold in run S3), so that
+* settle_us is read from the waveform. The exc stray moves out by under
+* 1 mV and the sense stray by up to 15 mV; each window outlasts the faster
+* poles before the fit (doc/verification.rst, section 2).
 .param tbase  = {tstart + 5.5*tau}
 .param texc   = {tbase + 2.5*tau}
 .param tsense = {texc + 3.5*tau}

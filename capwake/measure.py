@@ -108,7 +108,7 @@ def settle_time(time, values, final, band):
 # fit that would move the last average by more than MOVING is refused: the
 # residue of the faster poles then outgrows the 1 mV that the transfer and
 # the shifts can take (doc/verification.rst, section 2, holds the check
-# against runs settled twice as long).
+# against runs settled 1.6 to 2 times as long).
 FIT_BLOCKS = 3
 QUIET      = 0.2e-3
 MOVING     = 100e-3

@@ -181,6 +181,10 @@ schematic made while the block was designed, which were not kept.
 
 * Magic writes rppd without the EXTBlock layer, so LVS saw no resistor. A
   KLayout script adds it to the GDS after Magic.
+* The class-AB bias resistor is the core's first rhigh. Magic writes it
+  without EXTBlock and without the nSD layer that the kit's PCell draws over
+  the same area as pSD, so LVS again saw no resistor there. The same script
+  adds both to each rhigh cell.
 * The generators' default vias left small Metal2 pads (M2.d) and notches
   where 0.3 um wires met 0.4 um pads (M2.b). Wires and pads are 0.4 um and
   the generators place no vias.
@@ -214,19 +218,22 @@ schematic made while the block was designed, which were not kept.
   name resolved to the one-point constant first. The parameters are passed
   as ``p_NAME`` and copied into time vectors.
 * The whole-macro runs cost 8.6 CPU-seconds per simulated microsecond at
-  tt on the extracted core, of which 84% was device evaluation: Magic
-  writes each finger as its own transistor, 200 or more in the core. The
-  extraction for the benches (``make pex``, ``capwake/netlist.py``) merges
-  identical parallel fingers into one device with m, keeping the junction
-  areas and the wiring capacitance, and the rate fell to 5.5 CPU-seconds;
-  signoff checks that netlist against the schematic before each run.
+  tt on the extracted core (hand runs of the wake deck, outside the
+  repository), because Magic writes each finger as its own transistor:
+  184 in the core. The extraction for the benches (``make pex``,
+  ``capwake/netlist.py``) merges identical parallel fingers into one
+  device with m (73 devices), keeping the junction areas and the wiring
+  capacitance, and the rate fell to 5.5 CPU-seconds; signoff checks that
+  netlist against the schematic before each run.
 * Settling every point to 0.2 mV within the window took 9.5 Rf·Cf for the
-  wake and 5 to 8 Rf·Cf for each transfer step, 2,910 us of whole macro
-  for the CI run, about 365 CPU-minutes. The windows now end once the
+  wake and 5 to 8 Rf·Cf for each transfer step (commit e31689e), 4,260 us
+  of whole macro for the CI run, about 390 CPU-minutes at 5.5 CPU-seconds
+  per microsecond. The windows now end once the
   subtracter and filter poles have died, and ``capwake.measure.settled``
   fits the last 9 us with one exponential and reads its final value. A
   first fit took tau from each window's own averages, and refused the exc
-  stray at slow_cold (12.7 us, outside the range), where that window moves
+  stray at slow_cold (12.7 us, outside the range; a long wake run made
+  before the class-AB change, read again), where that window moves
   by 0.1 mV and its steps are simulator noise; a stray window now takes the
   tau of the wake step before it, and the baseline takes Rf·Cf at tt.
 * chgtol 1e-12 for the whole-macro decks stopped at power-up with

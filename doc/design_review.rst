@@ -181,7 +181,8 @@ as stated. None eases a requirement.
      - serious
      - The stray rows read the wake bench and no whole-macro run is
        repeated. Each window ends once the faster poles have died and the
-       Rf·Cf tail is extrapolated: 2,732 us in all.
+       Rf·Cf tail is extrapolated: 2,737 us of wake, transfer and
+       baseline.
      - CPU-minutes of each bench in ``doc/verification.rst``, section 3
    * - 16
      - The tracking gap (largest at Cx = 0) and the TIA offset difference

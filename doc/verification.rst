@@ -129,9 +129,11 @@ exponential and reads its final value:
 windows are 1.6 to 2 times as long (``benches/windows/make_long.py``), runs
 them at every corner where their rows run, and reads every figure a second
 time from the same waveform where the CI window would end
-(``benches/windows/compare.py``). The runs below were made with
-``signoff sim`` on those copies before the sign-off run, on the same netlists
-and settings as it (the long runs' own figures are not the sign-off's).
+(``benches/windows/compare.py``, which reads the CI windows from the
+decks). The runs below were made with ``signoff sim`` before the sign-off
+run, on the same netlists and settings as it, from long-window copies
+written by hand with the same windows that ``make_long.py`` now writes; the
+long runs' own figures are not the sign-off's.
 
 .. list-table:: Figures of the long-window runs, and what the CI windows add
    :header-rows: 1
@@ -159,10 +161,10 @@ CI may run on 2 cores with a two-hour limit, so the whole of ``.ci/run``
 must fit in 200 CPU-minutes. The first cut's sign-off run took 492
 CPU-minutes (run S1) and the CI run of the first cut 514.
 
-Per simulated microsecond of the whole macro at tt, 84% of ngspice's time
-was device evaluation (its ``rusage`` of a 40 us wake run): about 240 PSP
-transistors through OSDI, 3.8 Newton iterations per time point and a quarter
-of the points rejected. The cost came down in these steps, each checked
+In a 40 us wake run at tt with the merged core (a hand run outside the
+repository, ngspice's ``rusage``), 84% of ngspice's time was device
+evaluation: 237 PSP transistors through OSDI, 3.8 Newton iterations per
+time point and a quarter of the points rejected. The cost came down in these steps, each checked
 against the figures that it moves:
 
 * ``set xtrtol=7`` (signoff/capwake.toml) undoes ngspice's drop of trtol to
@@ -171,10 +173,11 @@ against the figures that it moves:
   iterations per microsecond by 38% and removed the "timestep too small"
   stops (``doc/design_notes.rst``, section 1.5).
 * The benches simulate the core's extraction with merged fingers: 5.5
-  instead of 8.6 CPU-seconds per microsecond at tt.
-* The windows end before Rf·Cf has gone (section 2): 2,732 us of whole
-  macro for the sign-off run, against 4,260 us with the windows of the
-  first cut with Cf = 60 pF, which settled by themselves.
+  instead of 8.6 CPU-seconds per microsecond at tt (hand runs).
+* The windows end before Rf·Cf has gone (section 2): 2,737 us of whole
+  macro for wake, transfer and baseline in the sign-off run, against 4,260
+  us with the windows of commit e31689e (Cf = 60 pF), which settled by
+  themselves.
 * The whole-macro decks set reltol 2e-3, vntol 10 uV, abstol 0.1 nA and
   chgtol 0.1 fC (``benches/fixture.inc``), which halves the time points.
 

@@ -3,13 +3,14 @@
 # ----------------------------------------------------------------------------
 
 # Reads the long-window runs made from make_long.py's decks and reads each
-# figure twice from the same waveform: once at the end of the long window,
-# and once where the CI deck's shorter window would end, from the same
-# start, with the same extrapolation. The difference is the error that the
-# short window adds. The strays of the wake bench are switched at the long
-# deck's times, so a short stray window is read from that switching on.
+# figure twice from the same waveform, with capwake.measure: once at the
+# ends of the long windows, and once where the CI deck's shorter windows
+# would end, each from the same start. The difference is the error that the
+# short windows add. The strays and Cx steps happen at the long deck's
+# times, so each short window is counted from that step on.
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -17,65 +18,88 @@ import numpy as np
 
 from capwake import measure
 
-TSTART = 13e-6
-TAU = 8.9e-6
-TAU_TYPICAL = 7.2e-6
+BENCHES = Path(__file__).resolve().parent.parent
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
-# window lengths of the CI decks, in their tau
-WAKE = (5.5, 2.5, 3.5)
-TRANSFER = (3.5, 4.0, 4.0, 4.5, 4.0)
-BASELINE = (3.0, 3.0)
+
+class DeckError(Exception):
+    pass
+
+
+def params(name):
+    """The .param lines of a deck in benches/, as written."""
+    text = (BENCHES / name).read_text()
+    return dict(re.findall(r"^\.param\s+(\w+)\s*=\s*(.+?)\s*$", text, flags=re.M))
+
+
+def seconds(text):
+    match = re.fullmatch(r"([0-9.]+)([fpnum]?)", text)
+    if not match:
+        raise DeckError(f"not a time: {text}")
+    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
+
+
+def lengths(deck, names):
+    """Window lengths of a CI deck, each written {START + N*TAU}, in units of TAU."""
+    found = params(deck)
+    result = []
+    for name in names:
+        match = re.fullmatch(r"\{\s*\w+\s*\+\s*([0-9.]+)\s*\*\s*\w+\s*\}", found.get(name, ""))
+        if not match:
+            raise DeckError(f"benches/{deck}: .param {name} is not of the form {{START + N*TAU}}")
+        result.append(float(match.group(1)))
+    return tuple(result)
+
+
+# The start of the first window (precharge released) as the fixture sets it
+# from the decks' wake time, and the window lengths of the CI decks; the
+# decks are read, so that this check follows them.
+FIXTURE = params("fixture.inc")
+START_AFTER_WAKE = re.fullmatch(r"\{\s*twake\s*\+\s*(\S+?)\s*\}", FIXTURE["tstart"])
+if not START_AFTER_WAKE:
+    raise DeckError("benches/fixture.inc: tstart is not of the form {twake + T}")
+TSTART = seconds(params("wake.sp")["twake"]) + seconds(START_AFTER_WAKE.group(1))
+WAKE = lengths("wake.sp", ("tbase", "texc", "tsense"))
+TRANSFER = lengths("transfer.sp", ("stop1", "stop2", "stop3", "stop4", "stop5"))
+BASELINE = lengths("baseline.sp", ("stop_base", "stop_stray"))
+
+
+def moved(columns, ends):
+    """The columns with the named window ends moved to the CI deck's."""
+    short = dict(columns)
+    for name, end in ends.items():
+        short[name] = np.full_like(columns["time"], end)
+    return short
 
 
 def wake(path):
     columns = measure.load(path)
-    time, out = columns["time"], columns["out"]
+    tau = columns["tau"][0]
     base_end, exc_end = (columns[name][0] for name in ("tbase", "texc"))
-    long = measure.wake(columns)
-    short = dict(columns)
-    short["tbase"] = np.full_like(time, TSTART + WAKE[0] * TAU)
-    short["texc"] = np.full_like(time, base_end + WAKE[1] * TAU)
-    short["tsense"] = np.full_like(time, exc_end + WAKE[2] * TAU)
-    # the shifts are read against the base of the same window length
-    quick = measure.wake(short)
-    final, tau, _ = measure.settled(time, out, TSTART + WAKE[0] * TAU, 3e-6, TAU)
-    exc = measure.settled(time, out, base_end + WAKE[1] * TAU, 3e-6, TAU, tau)[0]
-    sense = measure.settled(time, out, exc_end + WAKE[2] * TAU, 3e-6, TAU, tau)[0]
-    quick["exc_shift_mv"] = (exc - final) * 1e3
-    quick["sense_shift_mv"] = (sense - final) * 1e3
+    # each shift is read against the base of the same, shorter run
+    ends = {"tbase": TSTART + WAKE[0] * tau, "texc": base_end + WAKE[1] * tau, "tsense": exc_end + WAKE[2] * tau}
+    long, quick = measure.wake(columns), measure.wake(moved(columns, ends))
     return {name: (long[name], quick[name]) for name in
             ("fs_ratio", "settle_us", "ripple_mvpp", "exc_shift_mv", "sense_shift_mv")}
 
 
 def transfer(path):
     columns = measure.load(path)
-    time, out = columns["time"], columns["out"]
-    stops = [columns[f"stop{k}"][0] for k in range(1, 6)]
-    levels = [columns[f"cx{k}"][0] for k in range(1, 6)]
-    begins = [TSTART] + stops[:-1]
-    long = [measure.settled(time, out, stop, 3e-6, TAU)[0] for stop in stops]
-    quick = [measure.settled(time, out, begin + length * TAU, 3e-6, TAU)[0]
-             for begin, length in zip(begins, TRANSFER)]
-    order = np.argsort(levels)
-    figures = {}
-    for name, points in (("long", long), ("quick", quick)):
-        error, slope = measure.endpoint_error(np.array(levels)[order], np.array(points)[order])
-        figures[name] = (slope * 1e3, error / 1.98 * 100)
-    return {"sensitivity_mv_pf": (figures["long"][0], figures["quick"][0]),
-            "linearity_pct": (figures["long"][1], figures["quick"][1]),
-            "largest_point_mv": (0.0, max(abs(a - b) for a, b in zip(long, quick)) * 1e3)}
+    tau = columns["tau"][0]
+    names = [f"stop{k}" for k in range(1, 6)]
+    begins = [TSTART] + [columns[name][0] for name in names[:-1]]
+    ends = {name: begin + length * tau for name, begin, length in zip(names, begins, TRANSFER)}
+    long, quick = measure.transfer(columns), measure.transfer(moved(columns, ends))
+    return {name: (long[name], quick[name]) for name in long}
 
 
 def baseline(path):
     columns = measure.load(path)
-    time, out = columns["time"], columns["out"]
-    base_end, stray_end = columns["stop_base"][0], columns["stop_stray"][0]
-    half = columns["vdd"][0] / 2
-    read = lambda stop: measure.settled(time, out, stop, 3e-6, TAU_TYPICAL, TAU_TYPICAL)[0]
-    long_base, long_stray = read(base_end), read(stray_end)
-    quick_base, quick_stray = read(TSTART + BASELINE[0] * TAU_TYPICAL), read(base_end + BASELINE[1] * TAU_TYPICAL)
-    return {"offset_mv": ((long_base - half) * 1e3, (quick_base - half) * 1e3),
-            "sense_shift_mv": ((long_stray - long_base) * 1e3, (quick_stray - quick_base) * 1e3)}
+    tau = columns["tau"][0]
+    ends = {"stop_base": TSTART + BASELINE[0] * tau,
+            "stop_stray": columns["stop_base"][0] + BASELINE[1] * tau}
+    long, quick = measure.baseline(columns), measure.baseline(moved(columns, ends))
+    return {name: (long[name], quick[name]) for name in long}
 
 
 def main(argv=None):
