@@ -126,15 +126,18 @@ test: build
 
 # Each block's shortest bench once at each crossed corner of
 # benches/crossings/crossings.toml; doc/verification.rst keeps the results.
+# signoff sim exits 1 on a missed row as on a crash, so every run goes ahead
+# and the runs that did not pass are named at the end.
 CROSSED_BENCHES := opamp_gain stability core_gap midsupply_loop startup phases
 CROSSED_CORNERS := ss_hot_high ff_cold_low ss_fast_passives ff_slow_passives sf_cold_low fs_cold_low
 
 .PHONY: crossings
 crossings: build
-	@for bench in $(CROSSED_BENCHES); do for corner in $(CROSSED_CORNERS); do \
+	@failed=""; for bench in $(CROSSED_BENCHES); do for corner in $(CROSSED_CORNERS); do \
 	    signoff sim benches/crossings/crossings.toml $$bench --corner $$corner \
-	        --out build/crossings/$$bench.$$corner || exit 1; \
-	done; done
+	        --out build/crossings/$$bench.$$corner || failed="$$failed $$bench.$$corner"; \
+	done; done; \
+	if [ -n "$$failed" ]; then echo "missed or failed:$$failed"; exit 1; fi
 
 # ----------------------------------------------------------------------------
 # Settling windows against long ones, outside CI
