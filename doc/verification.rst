@@ -423,3 +423,8 @@ held in phase 1, referred to the input through the ideal sensitivity
   for capwake_core, 131.2 CPU-minutes. Every figure of ``values.csv`` equals
   S2's; the logic rows now have all three runs. The README's figures and
   section 3's minutes come from S3.
+* S4: ``.ci/run`` on a clean clone of commit 689a4b0 (the review's
+  mends: comments, documents, tests of ``capwake/netlist.py``), with an
+  empty HOME: exit 0, the same last lines as S3, 133.6 CPU-minutes
+  (8,013 s of user and system time); every figure of ``values.csv`` equals
+  S3's.
