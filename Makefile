@@ -107,6 +107,32 @@ logic: build/sim/sequencer_tb
 	@grep -E '^(failures|reset_unknown) = [0-9]+$$' $(LOGIC_LOG)
 
 # ----------------------------------------------------------------------------
+# Sequencer flow
+# ----------------------------------------------------------------------------
+
+.PHONY: flow
+
+# The four figures only. signoff runs this at each corner at once, so each
+# run builds in a folder of its own and logs there.
+FLOW_DIR = $(or $(SIGNOFF_DIR),build/flow)
+
+flow: rtl/sequencer.sv
+	@python3 flow/run.py --work $(FLOW_DIR)/orfs --log $(FLOW_DIR)/flow.log
+
+# ----------------------------------------------------------------------------
+# Datasheet plots
+# ----------------------------------------------------------------------------
+
+# Redraws the committed PNGs of doc/datasheet.rst (all of doc/*.png but
+# capwake_core.png) from a finished sign-off run and its model runs.
+RUN   = build/signoff/capwake
+MODEL = $(RUN)/spec/model
+
+.PHONY: plots
+plots:
+	python3 doc/plots.py --run $(RUN) --model $(MODEL) --out doc
+
+# ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
@@ -155,3 +181,16 @@ windows: build
 	signoff sim build/windows/long.toml baseline_long --corner tt --samples 3 \
 	    --out build/windows/baseline
 	python3 -m benches.windows.compare build/windows/wake build/windows/transfer build/windows/baseline
+
+# ----------------------------------------------------------------------------
+# Long records on the model, outside CI
+# ----------------------------------------------------------------------------
+
+# The model bench at each corner, then a 1 kHz sensor and 1 pF steps held for
+# 1 ms each through the model; figures and plots land in build/records
+# (doc/verification.rst keeps the figures).
+.PHONY: records
+records: build
+	signoff sim signoff/capwake.toml model --corner tt,slow_cold,fast_hot --out build/records/runs
+	python3 -m capwake.records build/records/runs --plots build/records > build/records/records.txt
+	@cat build/records/records.txt

@@ -1,0 +1,910 @@
+.. ----------------------------------------------------------------------------
+.. datasheet.rst    Datasheet of the capwake readout macro
+.. ----------------------------------------------------------------------------
+
+=================
+capwake datasheet
+=================
+
+1. Design
+=========
+
+capwake reads a single-ended capacitive pressure sensor on a tyre-pressure
+chip and sleeps between reads. It is built from the sg13_hv devices of IHP
+SG13G2 and converts the sensor capacitance Cx into a voltage on out with a
+stray-immune symmetrical charge-transfer converter.
+
+The sensor and an on-chip reference Cs of 2.5 pF share the sense node. Their
+driven plates (exc and ref) are switched in antiphase between a rail and
+vcmx, a class-AB copy of Vdd/2, so every half period puts (Cx - Cs)·Vdd/2 of
+charge on the sense node. In phase 1 the sense node is connected to the
+virtual ground of TIA1, in phase 2 to that of TIA2. Each TIA averages its
+packets in Rf = 120 kOhm with Cf = 60 pF across it, and the two outputs move
+by equal amounts in opposite directions. A resistive subtracter of gain 0.5
+takes their difference, refers it to vcm and adds a second filter pole.
+Strays on the sense plate always sit at a virtual ground, and strays on exc
+are charged from avdd or vcmx rather than through a TIA, so neither enters
+the charge packets to first order.
+
+::
+
+    out = Vcm + 0.5 · Rf · f · Vdd · (Cx - Cs)        396 mV/pF at 3.3 V and 2 MHz
+
+The converter follows "A 2.5 mW 370 mV/pF high linearity stray-immune
+symmetrical readout circuit for capacitive sensors" (Journal of
+Semiconductors 33(6), 2012), sections 2 and 3. A sequencer in the 1.2 V
+domain wakes the macro, precharges the filter nodes to Vdd/2, starts the
+phase clock and raises ready once out has settled (section 5).
+
+The block diagram below shows the cells and the signals between them.
+
+::
+
+            dvdd (1.2 V)                          avdd (3.0 to 3.6 V)
+ sequencer ---------+                  +--------------------------------------+
+ (rtl/)   clk_run --+--> level_shifter --> phase_gen --> p1 p1d p2 p2d (+ complements)
+          enable  --+--> level_shifter --> en/enb  (every analog cell)
+          precharge +--> level_shifter --> pre/preb (Cf and C2 shorts, phases parked in p2)
+
+ ibias (10 uA) --> bias --> ib_tia1 ib_tia2 ib_sub ib_mid
+                  midsupply --> vcm (quiet Vdd/2)   vcmx (plate driver, class AB)
+
+          exc o--S1 avdd / S2 vcmx        +-- S5 --> TIA1 (opamp, Rf || Cf) --> out1 --+
+   sensor  Cx                 sense o-----+                                             +--> subtractor --> out
+          ref --S3 vss  / S4 vcmx --Cs----+-- S6 --> TIA2 (opamp, Rf || Cf) --> out2 --+       (gain 0.5, 5 pF load)
+                                          +-- S7 --> vcm (precharge only)
+
+The macro contains the cells below. Only capwake_core is drawn. The other
+leaf cells are simulated from their schematics with estimated wire loads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 16 66
+
+   * - Cell
+     - Form
+     - Contents
+   * - opamp
+     - xschem
+     - Two-stage Miller amplifier with PMOS input pair, class-AB output
+       stage and power-down
+   * - cmos_switch
+     - xschem
+     - Transmission gate with half-size dummies on both sides
+   * - capwake_core
+     - SPICE, drawn
+     - TIA1 and TIA2 with Rf, Cf and precharge switches, S1 to S7, Cs
+   * - subtractor
+     - xschem
+     - Two-stage Miller amplifier, R1 = 400 kOhm, R2 = 200 kOhm,
+       C2 = 16 pF, reference leg filtered to vss
+   * - midsupply
+     - xschem
+     - rhigh divider, vcm buffer, class-AB vcmx follower with replica trim
+   * - bias
+     - xschem
+     - Series switch at ibias and cascoded mirror to four branches
+   * - phase_gen
+     - xschem
+     - Four-phase non-overlap generator and switch drivers
+   * - level_shifter
+     - xschem
+     - Shifter from dvdd to avdd
+   * - capwake
+     - SPICE
+     - Top level
+   * - sequencer
+     - SystemVerilog
+     - Wake synchroniser, state counter and glitch-free clock gate
+
+2. Pins
+=======
+
+The macro has the pins below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 16 58
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - avdd
+     - supply
+     -
+     - Analog supply
+   * - dvdd
+     - supply
+     -
+     - Supply of the level-shifter inputs
+   * - vss
+     - ground
+     -
+     - Ground and substrate
+   * - ibias
+     - input
+     -
+     - Bias current, sunk into the macro
+   * - clk_run
+     - input
+     - dvdd
+     - Gated 2 MHz clock from the sequencer
+   * - enable
+     - input
+     - dvdd
+     - Powers every path when high
+   * - precharge
+     - input
+     - dvdd
+     - When high, shorts Cf and C2, holds both plates on vcmx, opens S5
+       and S6 and parks sense on vcm through S7
+   * - exc
+     - output
+     - avdd
+     - Driven plate of the sensor
+   * - sense
+     - inout
+     - avdd
+     - Sense plate of the sensor, held at a virtual ground
+   * - out
+     - output
+     - avdd
+     - Readout voltage (section 1)
+
+The sequencer sits beside the macro in the 1.2 V domain and has the ports
+below in addition to the three inputs of the macro that it drives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 74
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - input
+     - 2 MHz clock
+   * - rst_n
+     - input
+     - Asynchronous reset, active low
+   * - wake
+     - input
+     - Starts a read while high, returns the macro to sleep when low
+   * - ready
+     - output
+     - Asserted once out has settled, until wake falls
+
+3. Operating conditions
+=======================
+
+The macro is specified for the conditions below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 30 36
+
+   * - Parameter
+     - Value
+     - Note
+   * - avdd
+     - 3.0 to 3.6 V
+     - 3.3 V typical
+   * - dvdd
+     - 1.08 to 1.32 V
+     - 1.2 V typical
+   * - Temperature
+     - -40 to 125 C
+     -
+   * - Clock (clk)
+     - 2 MHz
+     - The phase clock runs at the same rate
+   * - Bias current into ibias
+     - 10 uA
+     - From a source that stays on in sleep
+   * - Load on out
+     - 5 pF
+     -
+   * - Sensor Cx
+     - 0 to 5 pF
+     - Cx = 2.5 pF + 2.5 pF/V·vsense in the testbenches
+   * - Pad capacitance on exc and sense
+     - 2 pF each
+     - As in the testbenches
+
+Every figure of section 4 is judged at the three corners below, unless its
+table says otherwise. The transfer runs each process corner at 3.3 V and at
+both ends of the temperature range instead.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 14 14 18 22
+
+   * - Corner
+     - MOS
+     - avdd
+     - dvdd
+     - Temperature
+     - Resistors, capacitors, HBT
+   * - tt
+     - tt
+     - 3.3 V
+     - 1.2 V
+     - 27 C
+     - typical
+   * - slow_cold
+     - ss
+     - 3.0 V
+     - 1.08 V
+     - -40 C
+     - wcs
+   * - fast_hot
+     - ff
+     - 3.6 V
+     - 1.32 V
+     - 125 C
+     - bcs
+
+4. Electrical characteristics
+=============================
+
+The figures come from two sources. Run S4 is ``.ci/run`` on a clean clone
+of commit 689a4b0 (``doc/verification.rst``, section 6), whose sign-off ends
+in SIGNOFF OPEN only because the model and flow rows were not built. The
+model runs of 21 December are runs of the model bench at each corner, not
+yet a sign-off run. Limits are those of the specification. A pair of values
+in one cell is given as Cx = 0 / Cx = 5 pF, or as -40 C / 125 C for the
+transfer.
+
+The Source column of each table names what was simulated, as below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Source
+     - Circuit
+   * - extracted core
+     - The whole macro, with capwake_core from its Magic extraction and the
+       other blocks from their schematics with estimated wire loads
+   * - schematic
+     - A block testbench on schematics, with capwake_core from its
+       extraction where the testbench contains it
+   * - model
+     - ``capwake/model.py`` with its parameters from block runs at the
+       corner (section 7)
+
+4.1 Transfer
+------------
+
+The transfer at 3.3 V is measured with Cx stepped through five points. The
+end-point line through 0 and 5 pF gives the sensitivity, and the largest
+distance from that line gives the linearity.
+
+.. list-table:: Transfer at 3.3 V, run S4, -40 C / 125 C
+   :header-rows: 1
+   :widths: 22 16 16 16 16 14
+
+   * - Figure
+     - Limit
+     - tt
+     - slow_cold
+     - fast_hot
+     - Source
+   * - Sensitivity (mV/pF)
+     - 290 to 500
+     - 393.3 / 406.1
+     - 432.6 / 446.7
+     - 353.9 / 365.5
+     - extracted core
+   * - Sensitivity, stretch window (mV/pF)
+     - 356.4 to 435.6
+     - met / met
+     - met / missed
+     - missed / met
+     - extracted core
+   * - Linearity (% of 1.98 V)
+     - 1
+     - 0.078 / 0.104
+     - 0.098 / 0.112
+     - 0.072 / 0.101
+     - extracted core
+   * - out at Cx = 0 (V)
+     -
+     - 0.666 / 0.634
+     - 0.460 / 0.420
+     - 0.853 / 0.827
+     - extracted core
+   * - out at Cx = 2.5 pF (V)
+     -
+     - 1.648 / 1.647
+     - 1.539 / 1.535
+     - 1.736 / 1.738
+     - extracted core
+   * - out at Cx = 5 pF (V)
+     -
+     - 2.632 / 2.664
+     - 2.623 / 2.654
+     - 2.622 / 2.654
+     - extracted core
+
+The spread of the sensitivity follows Rf (rppd), and the shift of out at
+2.5 pF follows Cs (cap_cmim), whose corner the sensor does not share. The
+stretch window of 396 mV/pF within 10% is narrower than the rppd spread and
+needs a trimmed mode.
+
+.. image:: transfer.png
+
+.. image:: linearity.png
+
+4.2 Wake, settling and ripple
+-----------------------------
+
+Each wake run starts from power-down, wakes the macro and reads out at a
+fixed Cx. Settling is counted from the rise of wake until out stays within
+10 mV of its final value.
+
+.. list-table:: Wake at each corner's own supply, run S4, Cx = 0 / Cx = 5 pF
+   :header-rows: 1
+   :widths: 22 16 16 16 16 14
+
+   * - Figure
+     - Limit
+     - tt
+     - slow_cold
+     - fast_hot
+     - Source
+   * - (out - avdd/2)/(avdd·vsense) (V/V)
+     - 0.22 to 0.379
+     - 0.3013 / 0.3007
+     - 0.3608 / 0.2946
+     - 0.2495 / 0.3042
+     - extracted core
+   * - Settling time (us)
+     - 100
+     - 49.4 / 49.5
+     - 57.6 / 55.9
+     - 42.2 / 43.5
+     - extracted core
+   * - Ready time (us)
+     - 100
+     - 81.25 / 81.25
+     - 81.25 / 81.25
+     - 81.25 / 81.25
+     - extracted core
+   * - Ready less settling time (us)
+     - 0 or more
+     - 31.9 / 31.8
+     - 23.7 / 25.3
+     - 39.0 / 37.7
+     - extracted core
+   * - Ripple on out (mV pk-pk)
+     - 5
+     - 0.115 / 0.080
+     - 0.068 / 0.041
+     - 0.209 / 0.191
+     - extracted core
+
+4.3 Strays and baseline
+-----------------------
+
+The stray shifts are read from the same wake runs. Once out has settled,
+10 pF is added from exc to ground, and then 10 pF from sense to ground. The
+baseline is out - avdd/2 at Cx = Cs over 16 fixed-seed mismatch samples at
+tt, and the same samples are rerun with 10 pF on sense.
+
+.. list-table:: Strays and baseline, run S4
+   :header-rows: 1
+   :widths: 22 16 16 16 16 14
+
+   * - Figure
+     - Limit
+     - tt
+     - slow_cold
+     - fast_hot
+     - Source
+   * - Shift for 10 pF on exc (mV), Cx = 0 / 5 pF
+     - -15 to 15
+     - -0.002 / -0.134
+     - -0.015 / -0.183
+     - 0.069 / 0.225
+     - extracted core
+   * - Shift for 10 pF on sense (mV), Cx = 0 / 5 pF
+     - -15 to 15
+     - -6.23 / 3.95
+     - -5.26 / 2.59
+     - -8.03 / 6.58
+     - extracted core
+   * - Baseline at Cx = Cs (mV), 16 samples
+     - -50 to 50
+     - -12.3 to 4.3
+     - not run
+     - not run
+     - extracted core
+   * - Shift for 10 pF on sense at Cx = Cs (mV), 16 samples
+     - -15 to 15
+     - -3.87 to 2.52
+     - not run
+     - not run
+     - extracted core
+   * - Worst sense shift plus worst mismatch shift (mV)
+     - 15
+     - 11.9
+     -
+     -
+     - extracted core
+
+.. image:: strays.png
+
+4.4 Power and sleep current
+---------------------------
+
+Active power is the mean power from avdd once out has settled, including the
+bias current. Sleep current is the mean avdd current in power-down from a
+transient, including the bias source that stays on.
+
+.. list-table:: Power and sleep current, run S4
+   :header-rows: 1
+   :widths: 22 16 16 16 16 14
+
+   * - Figure
+     - Limit
+     - tt
+     - slow_cold
+     - fast_hot
+     - Source
+   * - Active power (mW), Cx = 0 / 5 pF
+     - 3.2 at tt
+     - 2.03 / 2.05
+     - 1.81 / 1.82
+     - 2.26 / 2.29
+     - extracted core
+   * - Sleep current from avdd (uA)
+     - 1 at fast_hot
+     - not run
+     - not run
+     - 0.027
+     - extracted core
+   * - Sleep current from dvdd (nA)
+     -
+     - not run
+     - not run
+     - 0.26
+     - extracted core
+
+The active power is judged at tt alone. The other corners print it from the
+same runs.
+
+4.5 Noise
+---------
+
+ngspice has no periodic noise analysis, so the noise is an estimate. The
+noise testbench holds the switches in phase 1, integrates the output noise
+of a .noise analysis over 1 kHz and refers it to the input through the ideal
+sensitivity. Noise folded by the sampling is not included.
+
+.. list-table:: Input-referred noise in 1 kHz
+   :header-rows: 1
+   :widths: 22 16 16 16 16 14
+
+   * - Run
+     - Limit (stretch)
+     - tt
+     - slow_cold
+     - fast_hot
+     - Source
+   * - S4 (fF rms)
+     - 10
+     - 0.051
+     - 0.051
+     - 0.053
+     - schematic
+   * - Model runs of 21 December (fF rms)
+     -
+     - 0.051
+     - 0.046
+     - 0.057
+     - model
+
+4.6 Stability and start-up
+--------------------------
+
+Each loop is judged at its active operating point with the switches held in
+one state. A TIA is judged in phase 1, in phase 2 and in precharge, with
+15 pF of sensor and stray on sense, and its lowest margin is given.
+
+.. list-table:: Phase margins and bias start-up, run S4
+   :header-rows: 1
+   :widths: 22 16 16 16 16 14
+
+   * - Figure
+     - Limit
+     - tt
+     - slow_cold
+     - fast_hot
+     - Source
+   * - TIA phase margin (degrees)
+     - 55
+     - 85.7
+     - 99.4
+     - 73.1
+     - schematic
+   * - Subtracter phase margin (degrees)
+     - 55
+     - 78.5
+     - 86.6
+     - 68.2
+     - schematic
+   * - Midsupply phase margin (degrees)
+     - 55
+     - 66.6
+     - 67.8
+     - 66.4
+     - schematic
+   * - Bias start-up from enable (us)
+     - 10
+     - 0.073
+     - 0.074
+     - 0.075
+     - schematic
+
+The TIA margins are taken on the extracted core.
+
+4.7 Model agreement
+-------------------
+
+The model is held to the transistors on the five-point transfer at 3.3 V.
+Neither S4 nor the model runs contain that comparison, so the table below
+gives the model beside the transistor figures that were run at the same
+corner.
+
+.. list-table:: Model against transistors
+   :header-rows: 1
+   :widths: 22 16 16 16 16 14
+
+   * - Figure
+     - Limit
+     - tt
+     - slow_cold
+     - fast_hot
+     - Run
+   * - Largest difference on the transfer at 3.3 V (mV)
+     - 20
+     - no figure yet
+     - no figure yet
+     - no figure yet
+     -
+   * - Settling time, worse of Cx = 0 and 5 pF (us)
+     -
+     - 48.5 / 49.5
+     - 56.6 / 57.6
+     - 42.6 / 43.5
+     - model / S4
+   * - Ripple, worse of Cx = 0 and 5 pF (mV pk-pk)
+     -
+     - 0.053 / 0.115
+     - 0.034 / 0.068
+     - 0.103 / 0.209
+     - model / S4
+
+5. Wake sequence
+================
+
+The sequencer counts the 2 MHz clock. Wake passes a synchroniser of two
+clock edges, and on the next edge the sequencer leaves SLEEP, enables every
+path and precharges the filter nodes to Vdd/2. After START it releases
+precharge and starts clk_run, and 160 cycles after START began it asserts
+ready. When wake falls the sequencer clears its
+synchroniser at once and the macro is back in SLEEP within one clock cycle,
+from any state. Every output is registered from the next state, so none of
+them glitches, and the clock is gated in the 1.2 V domain, so nothing on
+avdd toggles in sleep.
+
+The states and their outputs are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 12 14 16 14
+
+   * - State
+     - Length
+     - enable
+     - precharge
+     - clk_run
+     - ready
+   * - SLEEP
+     - until wake is synchronised
+     - 0
+     - 0
+     - stopped low
+     - 0
+   * - START
+     - 20 cycles (10 us)
+     - 1
+     - 1
+     - stopped low
+     - 0
+   * - SETTLE
+     - until 160 cycles after START began (80 us)
+     - 1
+     - 0
+     - running
+     - 0
+   * - READY
+     - while wake is high
+     - 1
+     - 0
+     - running
+     - 1
+
+clk_run stays low through START, and its first pulse comes half a period
+after precharge is released. The settling and ready times of section 4.2
+count from the rise of wake and include the synchroniser. The plot shows
+the wake runs at tt, with the stray steps of section 4.3 after the base
+window.
+
+.. image:: wake.png
+
+6. Supply current and duty cycle
+================================
+
+The model bench runs the whole macro for 42 us at Cx = Cs and averages the
+avdd current over whole clock periods in START, while running and asleep.
+The model then takes the mean over a 10 ms period with the macro awake for
+1% of it. The synchroniser's two cycles are counted at the sleep current,
+and START at its own current with the clock stopped.
+
+::
+
+    I_avg = (I_start · t_start + I_run · (t_on - t_sync - t_start) + I_sleep · (T - t_on + t_sync)) / T
+
+    T        10 ms
+    t_on     1% of T
+    t_sync   2 clock cycles
+    t_start  20 clock cycles
+
+The currents and their mean are given below at each corner's own supply.
+
+.. list-table:: Supply current, model runs of 21 December
+   :header-rows: 1
+   :widths: 22 16 16 16 16 14
+
+   * - Figure
+     - Limit
+     - tt
+     - slow_cold
+     - fast_hot
+     - Source
+   * - avdd current in START (uA)
+     -
+     - 556.5
+     - 484.8
+     - 602.8
+     - extracted core
+   * - avdd current running (uA)
+     -
+     - 615.8
+     - 592.8
+     - 629.5
+     - extracted core
+   * - avdd current asleep (uA)
+     -
+     - 0.0020
+     - 0.0027
+     - 0.0268
+     - extracted core
+   * - Mean avdd current at 1% of 10 ms (uA)
+     - printed only
+     - 6.04
+     - 5.76
+     - 6.23
+     - model
+
+7. Model
+========
+
+The model gives out at a settled Cx as vcm plus a sum of terms. Each term is
+one line of ``capwake/model.py``:
+
+::
+
+    out          = vcm + ideal + rf_spread + cs_corner + vcmx_error
+                       + tia_offset + finite_gain + tracking + subtractor
+
+    ideal        =  0.5 · Rf0 · f · Vdd · (Cx - Cs0)
+    rf_spread    =  (g · Rf - 0.5 · Rf0) · f · Vdd · (Cx - Cs0)
+    cs_corner    = -g · Rf · f · Vdd · (Cs - Cs0)
+    vcmx_error   = -2 · g · Rf · f · (Cx + Cs) · (vcmx - Vdd/2)
+    tia_offset   = -g · (Vos1 - Vos2) · (1 + 2 · f · Rf · Csense)
+    finite_gain  = -g · (e(out1) - e(out2)) · (1 + 2 · f · Rf · Csense)
+    tracking     =  swing · (1 + 2 · f · Rf · Csense) / (2π · GBW · Rf · Cf)
+    subtractor   =  (1 + g) · Vos_sub
+
+    Rf0, Cs0     design values, 120 kOhm and 2.5 pF
+    g            R2/R1 of the subtracter
+    Rf, Cf       means of the two TIAs
+    Csense       Cx + Cs + Cstray
+    swing        g · Rf · f · Vdd · (Cx - Cs)
+    e(level)     virtual-ground error of the TIA opamp at an output level, less its offset
+
+The ripple is the sawtooth of the two TIA outputs at twice the clock,
+stepped by Q/Cf and filtered by the subtracter. Settling passes the step
+from vcm through the Rf·Cf and R2·C2 poles, and the noise is the .noise
+estimate of section 4.5.
+
+Every parameter is measured at the corner on the devices as netlisted:
+resistors from an I-V sweep, capacitors at 1 MHz, the opamp's error curve
+and GBW with its TIA load, and vcm, vcmx, the offsets and the output noise
+from a run of the core, subtracter, midsupply and bias held in phase 1.
+Cstray is the pad on sense plus the extracted wiring of the sense net. The
+parameters of the model runs are listed below.
+
+.. list-table:: Model parameters, model runs of 21 December
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Parameter
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Vdd (V)
+     - 3.3
+     - 3.0
+     - 3.6
+   * - Rf (kOhm)
+     - 120.07
+     - 130.81
+     - 110.28
+   * - Cf (pF)
+     - 60.14
+     - 66.13
+     - 54.17
+   * - Cs (pF)
+     - 2.507
+     - 2.756
+     - 2.258
+   * - R1 (kOhm), g = R2/R1
+     - 397.6, 0.5000
+     - 433.2, 0.5000
+     - 365.2, 0.5000
+   * - C2 (pF)
+     - 16.02
+     - 17.62
+     - 14.43
+   * - Cstray on sense (pF)
+     - 2.027
+     - 2.027
+     - 2.027
+   * - vcm - Vdd/2 (mV)
+     - -0.232
+     - 0.245
+     - -0.892
+   * - vcmx - Vdd/2 (mV)
+     - -0.358
+     - 0.130
+     - -1.055
+   * - Vos1 - Vos2 (mV)
+     - 0.000
+     - 0.000
+     - -0.026
+   * - Vos_sub (mV)
+     - -0.401
+     - -0.344
+     - -0.565
+   * - TIA opamp GBW (MHz)
+     - 9.15
+     - 10.06
+     - 7.85
+   * - Output noise in 1 kHz (uV rms)
+     - 20.25
+     - 18.28
+     - 22.79
+
+``python3 -m capwake.records`` drives the model with a 1 kHz sensor
+(Cx = 2.5 pF + 2.5 pF·sin) for four cycles and with 1 pF steps held for 1 ms
+each, both sampled every 0.25 us. The sine is fitted over its last three
+cycles, and each step is read over its last 100 us. Its figures are listed
+below.
+
+.. list-table:: Model records, model runs of 21 December
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Sine amplitude (mV)
+     - 999.9
+     - 987.5
+     - 1005.9
+   * - Sine gain error against 0.5·Rf0·f·Vdd·2.5 pF (%)
+     - 1.00
+     - 9.72
+     - -6.86
+   * - Sine lag (degrees)
+     - 3.65
+     - 4.39
+     - 3.01
+   * - Second and third harmonics against the fundamental (dB)
+     - -57.1
+     - -58.8
+     - -54.9
+   * - Sine residue (uV rms)
+     - 90.6
+     - 73.9
+     - 113.3
+   * - Step sensitivity (mV/pF)
+     - 400.5
+     - 395.7
+     - 402.7
+   * - Step linearity (% of 1.98 V)
+     - 0.138
+     - 0.114
+     - 0.179
+   * - Step settling to 1 mV (us)
+     - 48.8
+     - 57.8
+     - 40.0
+
+.. image:: model_sine.png
+
+.. image:: model_steps.png
+
+8. Layout
+=========
+
+capwake_core is drawn by one Magic Tcl script, ``layout/capwake_core.tcl``.
+The two opamps and the switches lie in one row along the bottom, with Cs
+among the switches. The Rf bars of the two TIAs are interleaved above that
+row, and the two Cf fill the upper part as one common-centroid array of MIM
+units. The input pairs are common-centroid as well. No MIM has its bottom
+plate on sense or on a TIA input. The core passes DRC and LVS in run S4, and its
+capacitance-only extraction is what the whole-macro testbenches simulate.
+
+.. image:: capwake_core.png
+
+9. Open items
+=============
+
+The items below stand in ``signoff/pending``, which lists what does not yet
+pass.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 66
+
+   * - Item
+     - Reason
+   * - model_agreement
+     - The comparison of the model with the transistor transfer has not yet
+       run in a sign-off run.
+   * - flow_setup, flow_hold, flow_routing
+     - The sequencer has no OpenROAD flow yet.
+   * - phase_gap at ff, ss with bcs passives, sf and fs, all at -40 C and
+       3.0 V (crossed corners, outside CI)
+     - The gap from the fall of p2d to the rise of p1 is under 3 ns when
+       precharge is released with the clock high. The sequencer never does
+       that, because clk_run stays low through START. Every gap of the
+       running phases is wider.
+   * - tia_gap at ss and at ff with wcs passives, both at 125 C and 3.6 V
+       (crossed corners, outside CI)
+     - The larger packets of 3.6 V ramp the TIA outputs faster while the
+       GBW is lowest, which widens the gap between the virtual grounds.
+   * - core_sense_shift at the same two crossed corners
+     - The same wider gap moves the core's sense-stray shift beyond its
+       half of the stray budget. The whole macro was not run there.
+   * - model
+     - The model bench and its block runs are not in the sign-off run.
+   * - flow
+     - The OpenROAD flow of the sequencer at the slow and fast corners
+       with 5% derate has not yet passed in a sign-off run.
+   * - fault_model
+     - The second circuit fault, one that moves a figure of the model, is
+       not yet planted.
+   * - fault_logic
+     - The planted logic fault is not yet in place.
+
+The figures of the crossed corners are kept in ``doc/verification.rst``,
+section 4. The sensitivity stretch row (section 4.1) is printed as missed
+and gates nothing.

@@ -130,6 +130,8 @@ work is kept in `doc/design_notes.rst`, the review findings and their
 coverage in `doc/design_review.rst`, and the benches, windows and simulation
 cost in `doc/verification.rst`.
 
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every figure by corner with its plots.
+
 ## 4. Building and testing
 
 The project needs the tools below on PATH, with the IHP SG13G2 kit under
