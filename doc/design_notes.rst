@@ -24,6 +24,14 @@ schematic made while the block was designed, which were not kept.
   gate opened on the low phase before the fall. This is the intended
   behaviour (the sequencer sleeps within one cycle) and the bench's reference
   model now expects it.
+* A fall of wake cleared the synchroniser at once, and the state and output
+  registers then saw a new next state within the same cycle, so a fall close
+  to a clock edge could leave one of them metastable for a cycle (found by
+  reading the routed design's timing, where wake is a false path). The
+  synchroniser's output now resets those registers: at once when wake falls,
+  and released in step with the clock two edges after it rises, which the
+  flow times as recovery and removal. The macro now sleeps as soon as wake
+  falls, without the last clk_run pulse, and the testbench expects that.
 
 1.2 TIA opamp and core
 ----------------------
@@ -250,11 +258,48 @@ schematic made while the block was designed, which were not kept.
   read -2.63 mV of sense-stray shift where -1.16 mV is right). They now
   start at vdd/2.
 
+1.8 Model
+---------
+
+* The first cut of the model took the opamp's GBW as the unity crossing of
+  its loaded open loop (9.2 MHz at tt). The output pole, with 60 pF of Cf on
+  the output, sits below that crossing, so the ramp that the TIA follows
+  between packets sees the -20 dB/decade part of the gain instead (23.3 MHz
+  at tt, read as the gain times frequency from 30 to 300 kHz). The tracking
+  term came out 2.5 times too large, and the model differed from the
+  transistor transfer by 7.3 mV at slow_cold and -40 C. The opamp block run
+  now reads the GBW at 100 kHz, and the six transfer runs agree within 2.1
+  to 2.7 mV.
+* The block runs' log check matched "error" in a deck's own title line and
+  in ngspice's "Warning: singular matrix" notes, which ngspice prints before
+  dynamic gmin stepping finds the operating point of the kit's resistor
+  model at 27 C. The check now reads ngspice's error lines, "timestep too
+  small", missing vectors and files, and every failed step or measure.
+* rppd has no voltage coefficient to speak of in the kit's model (Rf moves
+  by 4 ppm from -1.2 to +1.2 V across it), so the model takes each resistor
+  from the slope of its I-V sweep.
+* The model's out at Cx = 0 stays about 2.5 mV below the transistors' at
+  every corner while the other points agree within 1 mV, so about 0.13% of
+  the gain is still unexplained. The charge injection of the plate switches
+  and the sense node's junction capacitance are not in the model.
+
+1.9 Sequencer flow
+------------------
+
+* A core origin of 20.16 um was moved to 22.68 um by the floorplan, because
+  the rows of the platform are 3.78 um high. The core now spans 20.16 by
+  22.68 um to 120.96 by 124.74 um, on both the site grid and the rows.
+* signoff runs the flow command at each of the three corners at once,
+  although it has no_corners, and two of three runs that shared one
+  build/flow folder failed in make. Each run now builds in its own run
+  folder.
+
 2. Open items
 =============
 
-The items below stand in ``signoff/pending``; none has had a design attempt
-yet.
+The first two items below stand in ``signoff/pending``; neither has had a
+design attempt yet. The others are limits of the checks made so far and
+have no row.
 
 * At the crossed corners of 3.6 V and 125 C (ss, and ff with wcs
   passives), the core's tracking gap is 2.85 to 2.98 mV against the
@@ -268,5 +313,11 @@ yet.
   the clock high is 2.35 to 2.99 ns against 3 ns. The sequencer never
   releases precharge with the clock high; gating p1 with p2db in the
   generator would order the two by logic rather than by delay.
-* The Python model, the sequencer's OpenROAD flow, the second circuit fault
-  and the logic fault belong to the next issue.
+* OpenSTA does not time the AND gate that makes clk_run, because the gated
+  clock only reaches an output port, so the check of the gate's enable
+  against the fall of clk is not in the flow's hold slack. The latch output
+  changes 0.15 ns (fast) and 0.37 ns (slow) after clk falls at the gate, by
+  the flow's arrival times without derate; the latch is transparent only
+  while clk is low, so the enable can only change in the low phase.
+* The flow's figures use its own nominal-RC extraction. The fast corner's
+  hold slack of 0.12 ns is the figure that minimum RC would move.

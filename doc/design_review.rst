@@ -195,3 +195,64 @@ as stated. None eases a requirement.
        3.9 = 11.9 mV.
      - goal ``stray_sense_sum``, the worst ``stray_sense`` shift plus the
        worst ``stray_sense_mismatch`` shift, at most 15 mV
+
+4. Findings while building the model and the flow
+=================================================
+
+The cases below came from building the model, its block runs and the
+sequencer's flow, and from reading the routed sequencer's timing. Each was
+shown on a run or in the design files.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - The tracking term of the plan, 2*Csense*f/(2*pi*GBW*Cf), is only as
+       good as its GBW. Read as the unity crossing of the loaded opamp
+       (9.2 MHz at tt), it made the model's gain 1.1% high at slow_cold
+       and -40 C, 7.3 mV of disagreement at the ends of the transfer,
+       because 60 pF of Cf puts the output pole below that crossing.
+     - moderate
+     - The opamp block run reads GBW from the -20 dB/decade part (gain
+       times frequency at 100 kHz, 23.3 MHz at tt), and the term keeps the
+       1 of (1 + 2*f*Rf*Csense) that the plan dropped.
+     - ``model_agreement`` at every corner and temperature (2.1 to 2.7 mV
+       in the runs of ``doc/verification.rst``, section 7)
+   * - 18
+     - A fall of wake cleared the synchroniser at once, and the state and
+       output registers then sampled a next state that could change just
+       before their clock edge: one cycle of a metastable enable,
+       precharge or run. wake is a false path in the SDC, so no timing
+       report showed it.
+     - moderate
+     - The synchroniser's output resets the state and output registers,
+       at once when wake falls and released in step with the clock, which
+       the flow times as recovery and removal. The macro now sleeps when
+       wake falls, without a last clk_run pulse.
+     - ``logic_bench`` (its reference model expects sleep at once, with
+       wake moved half a nanosecond off every check); ``flow_hold`` and
+       ``flow_setup`` hold the recovery and removal paths
+   * - 19
+     - OpenSTA does not time the AND gate that makes clk_run, because the
+       gated clock only reaches an output port, so a late gate enable
+       would not show in the flow's slack.
+     - minor
+     - None needed: the gate's latch is transparent only while clk is
+       low, so its output can only change in the low phase. The arrival
+       times read 0.15 ns (fast) and 0.37 ns (slow) after the fall of clk
+       at the gate.
+     - not covered by a row; ``doc/design_notes.rst``, section 2
+   * - 20
+     - The flow's ``make lvs`` exits 0 on ihp-sg13g2 as installed, because
+       the platform names no LVS deck, so a passing flow says nothing
+       about the routed netlist.
+     - minor
+     - The flow script does not use it and says so; the routed sequencer
+       is not taken to the macro's layout, which holds only the core.
+     - not covered by a row

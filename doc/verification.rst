@@ -10,7 +10,10 @@ capwake verification
 ==========
 
 Every figure of the specification comes from a plain ngspice deck in
-``benches/`` that ``signoff`` runs at each locked corner. Two configurations
+``benches/`` that ``signoff`` runs at each locked corner, or from one of
+three command benches: ``transfer`` and ``model`` (``capwake/bench.py``),
+which compose their decks from the header and netlist that signoff gives
+them, and ``flow``. Two configurations
 run in CI: ``signoff/capwake.toml`` (the whole macro and its blocks) and
 ``signoff/capwake_core.toml`` (the drawn core: DRC, LVS, extraction and the
 core's own limits). In both, the core is simulated from its layout:
@@ -48,11 +51,18 @@ orders where it picks a worst, and on missing or garbled input.
        84.2 us, then 10 pF from sense to ground to 115.4 us
      - fs_ratio, settle_us, ripple_mvpp, ready_us, ready_margin_us,
        power_mw, exc_shift_mv, sense_shift_mv
-   * - transfer
-     - whole macro, Cx stepped 2.5, 1.25, 0, 3.75, 5 pF, at 3.3 V and both
-       temperature extremes
+   * - transfer (command)
+     - the model's block runs (section 7), then the whole macro, Cx stepped
+       2.5, 1.25, 0, 3.75, 5 pF, at 3.3 V and both temperature extremes
      - 191.0 us, points at 44.2, 79.8, 115.4, 155.4 and 191.0 us
-     - sensitivity_mv_pf, linearity_pct, out at each point
+     - sensitivity_mv_pf, linearity_pct, model_agreement_mv, out and the
+       model's out at each point, the model's figures
+   * - model (command)
+     - the model's block runs and a 42 us current run of the whole macro
+       (section 7)
+     - block runs, 42 us
+     - average_current_ua, start_ua, running_ua, sleep_ua, the model's
+       figures
    * - baseline
      - whole macro, Cx = Cs, 16 fixed-seed mismatch samples at tt
      - 56.2 us, 10 pF on sense from 34.6 us
@@ -103,6 +113,10 @@ orders where it picks a worst, and on missing or garbled input.
      - sequencer RTL in Icarus
      - self-checking testbench with a reference model
      - failures, reset_unknown
+   * - flow (command)
+     - sequencer RTL through the stock OpenROAD flow (section 9)
+     - synthesis to routing, then timing at each Liberty corner
+     - setup_slack_ns, hold_slack_ns, violations, leakage_nw
 
 2. Settled values
 =================
@@ -428,3 +442,192 @@ held in phase 1, referred to the input through the ideal sensitivity
   empty HOME: exit 0, the same last lines as S3, 133.6 CPU-minutes
   (8,013 s of user and system time); every figure of ``values.csv`` equals
   S3's.
+
+7. Model
+========
+
+``capwake/model.py`` writes out as the design equation at the design
+values, plus one line for each term that moves it at a corner: the spread
+of Rf, Cs at the corner, the vcmx error, the offset difference of the two
+TIAs, their finite gain (as the opamp's input error over its output
+swing), the tracking term, and the subtracter's offset. The ripple, the
+settling from precharge through Rf·Cf and R2·C2, and the .noise estimate
+are separate functions of the same parameters. ``tests/test_model.py``
+holds known answers for each term (396 mV/pF at 3.3 V, 1.8 mV of out for
+each mV of vcmx error at 5 pF, the sign of each offset) and fails on
+garbled or missing parameters.
+
+The parameters come from block runs at the corner of the bench that needs
+them (``capwake/bench.py``), through the header and netlist that signoff
+gives the command, so every block is the one that the sign-off run
+simulates:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 42 40
+
+   * - Run
+     - Circuit
+     - Parameters
+   * - passives
+     - Rf of each TIA, Cf, Cs and the subtracter's R1, R2, C2 and tap
+       capacitor, copied device by device from the netlist (the extracted
+       core, the subtracter's schematic)
+     - resistance from a DC sweep of +-1.4 V across each resistor,
+       capacitance at 1 MHz
+   * - opamp
+     - the TIA opamp (schematic) loaded with Rf, Cf and R1, DC loop
+       through a 1 GH inductor
+     - input error over the output swing, GBW as gain times frequency at
+       100 kHz
+   * - held
+     - bias, midsupply, the extracted core and the subtracter, switches
+       held in phase 1, Cx = Cs, as in the noise bench
+     - vcm, vcmx, the TIA offsets, the subtracter's offset, output noise
+       from 1 Hz to 1 kHz
+   * - current (model bench only)
+     - whole macro: wake at 2 us, START, running at Cx = Cs from about
+       12.75 us, asleep from 18 us, 42 us in all
+     - avdd current in START (8 to 12 us), running (16 to 18 us) and
+       asleep (32 to 42 us)
+
+The transfer bench runs the three block runs, then the five-point
+whole-macro transfer, and prints the model's out at the same five points
+beside the transistors' and their largest difference (model_agreement_mv).
+The model bench runs the block runs and the current run, and prints the
+model's figures and the mean avdd current at a 1% duty cycle of 10 ms:
+sync and START as measured, running until 100 us, asleep for the rest.
+
+The model agreed with the transistor transfer within the figures below
+(model_agreement_mv, limit 20 mV) in the ``signoff sim`` runs of the
+transfer bench at commit f4760f1 (run folder outside the repository), which
+the sign-off run repeats (section 6):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Corner
+     - -40 C
+     - 125 C
+     - Largest difference at
+   * - tt
+     - 2.63 mV
+     - 2.44 mV
+     - Cx = 0
+   * - slow_cold
+     - 2.75 mV
+     - 2.10 mV
+     - Cx = 0
+   * - fast_hot
+     - 2.45 mV
+     - 2.64 mV
+     - Cx = 0
+
+At every run the model's out at Cx = 0 lies 2.1 to 2.8 mV below the
+transistors', and at the other points within 1.2 mV, so the model's
+sensitivity is 0.12 to 0.14% high (``doc/design_notes.rst``, section 1.8).
+
+8. Long records on the model
+============================
+
+``make records`` (outside CI) runs the model bench at the three corners
+and passes a 1 kHz sensor, Cx = 2.5 + 2.5 sin(2 pi 1 kHz t) pF for four
+cycles, and 1 pF steps from 0 to 5 pF held for 1 ms each, through the model
+with a 0.25 us step (``capwake/records.py``). The noise of the .noise
+estimate enters as white noise ahead of the two poles. The sine is fitted
+over its last three cycles with its second and third harmonics, and each
+step's settled value is the mean of its last 100 us. The figures below
+come from ``make records`` at commit f4760f1 (corner supplies, so the sine's
+gain error holds the spread of Rf and the supply of each corner against
+0.99 V at 3.3 V).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt, 3.3 V
+     - slow_cold, 3.0 V
+     - fast_hot, 3.6 V
+   * - Sine amplitude (mV)
+     - 993.5
+     - 982.5
+     - 997.4
+   * - Sine gain against 0.5·Rf·f·vdd·2.5 pF at design Rf (%)
+     - +0.36
+     - +9.16
+     - -7.65
+   * - Sine lag (degrees)
+     - 3.74
+     - 4.48
+     - 3.10
+   * - Second and third harmonic (dB)
+     - -65.5
+     - -67.0
+     - -63.4
+   * - Noise about the fit (uV rms)
+     - 90.5
+     - 73.9
+     - 113.2
+   * - Steps: end-point sensitivity (mV/pF)
+     - 397.9
+     - 393.7
+     - 399.3
+   * - Steps: linearity (% of 1.98 V)
+     - 0.054
+     - 0.045
+     - 0.069
+   * - Steps: settling to 1 mV (us)
+     - 48.8
+     - 58.0
+     - 40.3
+
+Every figure is within its limit where one applies. The lag is that of the
+two poles (Rf·Cf and R2·C2), 10.4 us at tt. The noise about the fit
+follows the .noise density over the bandwidth of the two poles, which the
+1 kHz band of the noise row does not cover; the harmonics come from the
+tracking term, which grows with Cx.
+
+9. Sequencer flow
+=================
+
+``flow/run.py`` takes ``rtl/sequencer.sv`` through the stock
+OpenROAD-flow-scripts flow for ihp-sg13g2 (``flow/config.mk``, CORNERS =
+slow fast, clock 500 ns, 5% derate in ``flow/constraint.sdc``), and then
+times the routed design in one OpenROAD session per corner with only that
+corner's Liberty loaded, on the flow's final database and its nominal-RC
+SPEF. The violations are the detailed router's DRC errors and antenna
+nets. The flow's own ``make lvs`` is not used: as installed here the
+platform names no LVS deck, so it compares nothing and exits 0. The flow
+is the ``flow`` command bench, which signoff runs once for each corner
+although it has no_corners; each run builds in its own folder.
+
+10. Planted faults
+==================
+
+Each fault is a patch that signoff applies to a copy of the project before
+it rebuilds and reruns one row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 36 34
+
+   * - Patch
+     - Slip
+     - Row that catches it
+   * - small_miller_capacitor
+     - subtracter's Cc typed 4 um instead of 40 um
+     - stability_subtractor
+   * - replica_length
+     - vcmx driver's replica NMOS drawn 2 um long, its output device 1 um;
+       moves the model's vcmx term
+     - vcmx_error (25.8 mV at tt in a ``signoff sim`` run of the patched
+       copy)
+   * - cf_row_typo (``signoff/capwake_core.toml``)
+     - the second row of the Cf array typed BAABAAAB instead of BAABBAAB,
+       so one unit of TIA2's Cf is wired to TIA1
+     - LVS of the drawn core
+   * - ready_one_cycle_early
+     - the SETTLE state compares the count with READY_CYCLE - 1
+     - logic_bench (6 failed checks)

@@ -59,24 +59,23 @@ module sequencer #(
     always_comb begin
         next_state = state;
         next_count = count + 1'b1;
-        if (!wake_sync) begin
-            next_state = SLEEP;
-            next_count = '0;
-        end else begin
-            case (state)
-                SLEEP:   next_count = COUNT_BITS'(1);
-                START:   if (count == COUNT_BITS'(START_CYCLES)) next_state = SETTLE;
-                SETTLE:  if (count == COUNT_BITS'(READY_CYCLE)) next_state = READY;
-                default: next_count = count;
-            endcase
-            if (state == SLEEP)
-                next_state = START;
-        end
+        case (state)
+            SLEEP:   begin
+                         next_state = START;
+                         next_count = COUNT_BITS'(1);
+                     end
+            START:   if (count == COUNT_BITS'(START_CYCLES)) next_state = SETTLE;
+            SETTLE:  if (count == COUNT_BITS'(READY_CYCLE)) next_state = READY;
+            default: next_count = count;
+        endcase
     end
 
     // Outputs are registered from the next state, so none of them glitches.
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    // wake_sync resets them: at once when wake falls, so that no register
+    // samples a next state that changes near its edge, and released in step
+    // with the clock two edges after wake rises.
+    always_ff @(posedge clk or negedge wake_sync) begin
+        if (!wake_sync) begin
             state     <= SLEEP;
             count     <= '0;
             enable    <= 1'b0;

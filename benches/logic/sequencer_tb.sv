@@ -34,10 +34,10 @@ module sequencer_tb;
     int wake_seen = 0;
     logic expect_enable, expect_precharge, expect_run, expect_ready;
 
+    // A fall of wake puts the sequencer to sleep at once, as reset does.
     always @(negedge wake or negedge rst_n) begin
         wake_seen = 0;
-        if (!rst_n)
-            awake_cycles = 0;
+        awake_cycles = 0;
     end
 
     int awake_before = 0;
@@ -52,7 +52,7 @@ module sequencer_tb;
     end
 
     // The clock gate passes an edge when the edge before it left the sequencer
-    // past START, so one last pulse follows a fall of wake.
+    // past START and wake has not fallen since.
     assign expect_enable    = awake_cycles >= 1;
     assign expect_precharge = awake_cycles >= 1 && awake_cycles <= START_CYCLES;
     assign expect_run       = awake_before >= START_CYCLES + 1;
@@ -106,7 +106,8 @@ module sequencer_tb;
         #120 wake = 1'b0;
         repeat (10) @(posedge clk);
         for (int k = 0; k < 30; k++) begin
-            #($urandom(seed) % 499 + 1) wake = ~wake;
+            // half a nanosecond off the checks, which sample on whole ones
+            #($urandom(seed) % 499 + 0.5) wake = ~wake;
             repeat ($urandom(seed) % 200 + 1) @(posedge clk);
         end
 
