@@ -220,8 +220,7 @@ def main(argv=None):
     except (BenchError, BlockError, measure.MeasureError, model.ModelError) as error:
         print(f"bench {arguments.bench}: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    measure.print_figures(figures)
     return 0
 
 

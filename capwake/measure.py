@@ -273,6 +273,11 @@ def sleep(columns):
 BENCHES = {"wake": wake, "transfer": transfer, "baseline": baseline, "sleep": sleep}
 
 
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Figures of a capwake bench run")
     parser.add_argument("bench", choices=sorted(BENCHES))
@@ -283,8 +288,7 @@ def main(argv=None):
     except MeasureError as error:
         print(f"measure {arguments.bench}: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 

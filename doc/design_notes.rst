@@ -321,3 +321,8 @@ have no row.
   while clk is low, so the enable can only change in the low phase.
 * The flow's figures use its own nominal-RC extraction. The fast corner's
   hold slack of 0.12 ns is the figure that minimum RC would move.
+* The startup and midsupply_loop benches start their transients from an
+  operating point, which at some corners converged only through ngspice's
+  transient fallback (``doc/verification.rst``, section 1). Starting them
+  from a power-on ramp with the initial conditions at zero, as the
+  whole-macro benches do, would remove that dependence.

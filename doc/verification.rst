@@ -118,6 +118,18 @@ orders where it picks a worst, and on missing or garbled input.
      - synthesis to routing, then timing at each Liberty corner
      - setup_slack_ns, hold_slack_ns, violations, leakage_nw
 
+signoff notes that stability, startup and midsupply_loop reached some of
+their operating points only through ngspice's transient fallback, after
+gmin and source stepping had failed. In run S5 these were, in stability,
+the subtracter running at the upper output level at tt and at all three
+levels at slow_cold; their margins lie within 0.4 degrees of the same
+levels in precharge, whose operating points converged directly, so they
+were read as settled. In startup (slow_cold) and midsupply_loop (tt and
+slow_cold) the fallback found the state from which the transient starts.
+Those two benches were not rerun from a power-on ramp to compare, so their
+starting state is only as good as ngspice's transient fallback
+(``doc/design_notes.rst``, section 2).
+
 2. Settled values
 =================
 
