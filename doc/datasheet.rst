@@ -248,11 +248,11 @@ both ends of the temperature range instead.
 4. Electrical characteristics
 =============================
 
-The figures come from two sources. Run S4 is ``.ci/run`` on a clean clone
-of commit 689a4b0 (``doc/verification.rst``, section 6), whose sign-off ends
-in SIGNOFF OPEN only because the model and flow rows were not built. The
-model runs of 21 December are runs of the model bench at each corner, not
-yet a sign-off run. Limits are those of the specification. A pair of values
+Every figure comes from run S6, ``.ci/run`` on a clean clone of commit
+960c618 with an empty HOME (``doc/verification.rst``, section 6), whose
+sign-off ends in SIGNOFF PASS for capwake and for capwake_core. The model's
+figures come from the transfer and model benches of the same run. Limits
+are those of the specification. A pair of values
 in one cell is given as Cx = 0 / Cx = 5 pF, or as -40 C / 125 C for the
 transfer.
 
@@ -281,7 +281,7 @@ The transfer at 3.3 V is measured with Cx stepped through five points. The
 end-point line through 0 and 5 pF gives the sensitivity, and the largest
 distance from that line gives the linearity.
 
-.. list-table:: Transfer at 3.3 V, run S4, -40 C / 125 C
+.. list-table:: Transfer at 3.3 V, run S6, -40 C / 125 C
    :header-rows: 1
    :widths: 22 16 16 16 16 14
 
@@ -344,7 +344,7 @@ Each wake run starts from power-down, wakes the macro and reads out at a
 fixed Cx. Settling is counted from the rise of wake until out stays within
 10 mV of its final value.
 
-.. list-table:: Wake at each corner's own supply, run S4, Cx = 0 / Cx = 5 pF
+.. list-table:: Wake at each corner's own supply, run S6, Cx = 0 / Cx = 5 pF
    :header-rows: 1
    :widths: 22 16 16 16 16 14
 
@@ -393,7 +393,7 @@ The stray shifts are read from the same wake runs. Once out has settled,
 baseline is out - avdd/2 at Cx = Cs over 16 fixed-seed mismatch samples at
 tt, and the same samples are rerun with 10 pF on sense.
 
-.. list-table:: Strays and baseline, run S4
+.. list-table:: Strays and baseline, run S6
    :header-rows: 1
    :widths: 22 16 16 16 16 14
 
@@ -443,7 +443,7 @@ Active power is the mean power from avdd once out has settled, including the
 bias current. Sleep current is the mean avdd current in power-down from a
 transient, including the bias source that stays on.
 
-.. list-table:: Power and sleep current, run S4
+.. list-table:: Power and sleep current, run S6
    :header-rows: 1
    :widths: 22 16 16 16 16 14
 
@@ -493,13 +493,13 @@ sensitivity. Noise folded by the sampling is not included.
      - slow_cold
      - fast_hot
      - Source
-   * - S4 (fF rms)
+   * - Noise row, run S6 (fF rms)
      - 10
      - 0.051
      - 0.051
      - 0.053
      - schematic
-   * - Model runs of 21 December (fF rms)
+   * - Model bench, run S6 (fF rms)
      -
      - 0.051
      - 0.046
@@ -513,7 +513,7 @@ Each loop is judged at its active operating point with the switches held in
 one state. A TIA is judged in phase 1, in phase 2 and in precharge, with
 15 pF of sensor and stray on sense, and its lowest margin is given.
 
-.. list-table:: Phase margins and bias start-up, run S4
+.. list-table:: Phase margins and bias start-up, run S6
    :header-rows: 1
    :widths: 22 16 16 16 16 14
 
@@ -553,10 +553,10 @@ The TIA margins are taken on the extracted core.
 4.7 Model agreement
 -------------------
 
-The model is held to the transistors on the five-point transfer at 3.3 V.
-Neither S4 nor the model runs contain that comparison, so the table below
-gives the model beside the transistor figures that were run at the same
-corner.
+The model is held to the transistors on the five-point transfer at 3.3 V,
+whose bench runs the model's block runs first at the same corner and
+temperature. Its settling and ripple are given beside the wake bench's,
+from the model bench at each corner's own supply.
 
 .. list-table:: Model against transistors
    :header-rows: 1
@@ -568,24 +568,24 @@ corner.
      - slow_cold
      - fast_hot
      - Run
-   * - Largest difference on the transfer at 3.3 V (mV)
+   * - Largest difference on the transfer at 3.3 V (mV), -40 C / 125 C
      - 20
-     - no figure yet
-     - no figure yet
-     - no figure yet
-     -
+     - 2.63 / 2.44
+     - 2.75 / 2.10
+     - 2.45 / 2.64
+     - model and extracted core
    * - Settling time, worse of Cx = 0 and 5 pF (us)
      -
      - 48.5 / 49.5
      - 56.6 / 57.6
      - 42.6 / 43.5
-     - model / S4
+     - model / extracted core
    * - Ripple, worse of Cx = 0 and 5 pF (mV pk-pk)
      -
      - 0.053 / 0.115
      - 0.034 / 0.068
      - 0.103 / 0.209
-     - model / S4
+     - model / extracted core
 
 5. Wake sequence
 ================
@@ -595,8 +595,8 @@ clock edges, and on the next edge the sequencer leaves SLEEP, enables every
 path and precharges the filter nodes to Vdd/2. After START it releases
 precharge and starts clk_run, and 160 cycles after START began it asserts
 ready. When wake falls the sequencer clears its
-synchroniser at once and the macro is back in SLEEP within one clock cycle,
-from any state. Every output is registered from the next state, so none of
+synchroniser, and with it every state and output register, at once, so the
+macro returns to SLEEP from any state without waiting for a clock edge. Every output is registered from the next state, so none of
 them glitches, and the clock is gated in the 1.2 V domain, so nothing on
 avdd toggles in sleep.
 
@@ -645,6 +645,40 @@ window.
 
 .. image:: wake.png
 
+The sequencer is taken through the kit's stock OpenROAD flow for
+ihp-sg13g2 and timed at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
+Liberty corners with a 5% derate. Its figures are listed below.
+
+.. list-table:: Sequencer after the flow, run S6
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - Limit
+     - Value
+     - Source
+   * - Worst setup slack (ns)
+     - 0 or more
+     - 249.42
+     - routed netlist
+   * - Worst hold slack (ns)
+     - 0 or more
+     - 0.100
+     - routed netlist
+   * - Routing DRC and antenna violations
+     - 0
+     - 0
+     - routed netlist
+   * - Leakage at the slow Liberty corner, 125 C (nW)
+     - printed only
+     - 87.0
+     - routed netlist
+
+The routed sequencer holds 96 standard cells on a die of 141.1 by
+147.4 um.
+The gate of clk_run is not timed by OpenSTA (``doc/design_notes.rst``,
+section 2).
+
 6. Supply current and duty cycle
 ================================
 
@@ -665,7 +699,7 @@ and START at its own current with the clock stopped.
 
 The currents and their mean are given below at each corner's own supply.
 
-.. list-table:: Supply current, model runs of 21 December
+.. list-table:: Supply current, model bench of run S6
    :header-rows: 1
    :widths: 22 16 16 16 16 14
 
@@ -689,9 +723,9 @@ The currents and their mean are given below at each corner's own supply.
      - extracted core
    * - avdd current asleep (uA)
      -
-     - 0.0020
-     - 0.0027
-     - 0.0268
+     - 0.0002
+     - 0.0016
+     - 0.0241
      - extracted core
    * - Mean avdd current at 1% of 10 ms (uA)
      - printed only
@@ -739,7 +773,7 @@ from a run of the core, subtracter, midsupply and bias held in phase 1.
 Cstray is the pad on sense plus the extracted wiring of the sense net. The
 parameters of the model runs are listed below.
 
-.. list-table:: Model parameters, model runs of 21 December
+.. list-table:: Model parameters, model bench of run S6
    :header-rows: 1
    :widths: 34 22 22 22
 
@@ -791,10 +825,10 @@ parameters of the model runs are listed below.
      - -0.401
      - -0.344
      - -0.565
-   * - TIA opamp GBW (MHz)
-     - 9.15
-     - 10.06
-     - 7.85
+   * - TIA opamp GBW, gain times frequency at 100 kHz (MHz)
+     - 23.31
+     - 25.26
+     - 20.32
    * - Output noise in 1 kHz (uV rms)
      - 20.25
      - 18.28
@@ -806,7 +840,7 @@ each, both sampled every 0.25 us. The sine is fitted over its last three
 cycles, and each step is read over its last 100 us. Its figures are listed
 below.
 
-.. list-table:: Model records, model runs of 21 December
+.. list-table:: Model records, from the model parameters of run S6
    :header-rows: 1
    :widths: 40 20 20 20
 
@@ -815,37 +849,37 @@ below.
      - slow_cold
      - fast_hot
    * - Sine amplitude (mV)
-     - 999.9
-     - 987.5
-     - 1005.9
+     - 993.5
+     - 982.5
+     - 997.4
    * - Sine gain error against 0.5·Rf0·f·Vdd·2.5 pF (%)
-     - 1.00
-     - 9.72
-     - -6.86
+     - 0.36
+     - 9.16
+     - -7.65
    * - Sine lag (degrees)
-     - 3.65
-     - 4.39
-     - 3.01
+     - 3.74
+     - 4.48
+     - 3.10
    * - Second and third harmonics against the fundamental (dB)
-     - -57.1
-     - -58.8
-     - -54.9
+     - -65.5
+     - -67.0
+     - -63.4
    * - Sine residue (uV rms)
-     - 90.6
+     - 90.5
      - 73.9
-     - 113.3
+     - 113.2
    * - Step sensitivity (mV/pF)
-     - 400.5
-     - 395.7
-     - 402.7
+     - 397.9
+     - 393.7
+     - 399.3
    * - Step linearity (% of 1.98 V)
-     - 0.138
-     - 0.114
-     - 0.179
+     - 0.054
+     - 0.045
+     - 0.069
    * - Step settling to 1 mV (us)
      - 48.8
-     - 57.8
-     - 40.0
+     - 58.0
+     - 40.3
 
 .. image:: model_sine.png
 
@@ -859,7 +893,7 @@ The two opamps and the switches lie in one row along the bottom, with Cs
 among the switches. The Rf bars of the two TIAs are interleaved above that
 row, and the two Cf fill the upper part as one common-centroid array of MIM
 units. The input pairs are common-centroid as well. No MIM has its bottom
-plate on sense or on a TIA input. The core passes DRC and LVS in run S4, and its
+plate on sense or on a TIA input. The core passes DRC and LVS in run S6, and its
 capacitance-only extraction is what the whole-macro testbenches simulate.
 
 .. image:: capwake_core.png
@@ -867,8 +901,11 @@ capacitance-only extraction is what the whole-macro testbenches simulate.
 9. Open items
 =============
 
-The items below stand in ``signoff/pending``, which lists what does not yet
-pass.
+Every row of the specification is built and met in run S6, except the
+sensitivity stretch row, which is printed as missed at two of its six runs
+and gates nothing (section 4.1). The items below stand in
+``signoff/pending``. They come from the block testbenches at crossed
+corners, which run outside CI.
 
 .. list-table::
    :header-rows: 1
@@ -876,35 +913,19 @@ pass.
 
    * - Item
      - Reason
-   * - model_agreement
-     - The comparison of the model with the transistor transfer has not yet
-       run in a sign-off run.
-   * - flow_setup, flow_hold, flow_routing
-     - The sequencer has no OpenROAD flow yet.
    * - phase_gap at ff, ss with bcs passives, sf and fs, all at -40 C and
-       3.0 V (crossed corners, outside CI)
+       3.0 V
      - The gap from the fall of p2d to the rise of p1 is under 3 ns when
        precharge is released with the clock high. The sequencer never does
        that, because clk_run stays low through START. Every gap of the
        running phases is wider.
    * - tia_gap at ss and at ff with wcs passives, both at 125 C and 3.6 V
-       (crossed corners, outside CI)
      - The larger packets of 3.6 V ramp the TIA outputs faster while the
        GBW is lowest, which widens the gap between the virtual grounds.
    * - core_sense_shift at the same two crossed corners
      - The same wider gap moves the core's sense-stray shift beyond its
        half of the stray budget. The whole macro was not run there.
-   * - model
-     - The model bench and its block runs are not in the sign-off run.
-   * - flow
-     - The OpenROAD flow of the sequencer at the slow and fast corners
-       with 5% derate has not yet passed in a sign-off run.
-   * - fault_model
-     - The second circuit fault, one that moves a figure of the model, is
-       not yet planted.
-   * - fault_logic
-     - The planted logic fault is not yet in place.
 
 The figures of the crossed corners are kept in ``doc/verification.rst``,
-section 4. The sensitivity stretch row (section 4.1) is printed as missed
-and gates nothing.
+section 4, and the limits of the checks made so far in
+``doc/design_notes.rst``, section 2.

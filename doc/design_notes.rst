@@ -320,7 +320,7 @@ have no row.
   the flow's arrival times without derate; the latch is transparent only
   while clk is low, so the enable can only change in the low phase.
 * The flow's figures use its own nominal-RC extraction. The fast corner's
-  hold slack of 0.12 ns is the figure that minimum RC would move.
+  hold slack of 0.10 ns (run S6) is the figure that minimum RC would move.
 * The startup and midsupply_loop benches start their transients from an
   operating point, which at some corners converged only through ngspice's
   transient fallback (``doc/verification.rst``, section 1). Starting them

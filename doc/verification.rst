@@ -120,7 +120,7 @@ orders where it picks a worst, and on missing or garbled input.
 
 signoff notes that stability, startup and midsupply_loop reached some of
 their operating points only through ngspice's transient fallback, after
-gmin and source stepping had failed. In run S5 these were, in stability,
+gmin and source stepping had failed. In runs S5 and S6 these were, in stability,
 the subtracter running at the upper output level at tt and at all three
 levels at slow_cold; their margins lie within 0.4 degrees of the same
 levels in precharge, whose operating points converged directly, so they
@@ -245,15 +245,19 @@ The ripple over the last 2 us moved by 0.016 mV at most. The sleep bench
 at fast_hot, which includes the same settings, gives 0.02686 uA and
 0.26 nA of logic leakage, as before them.
 
-The whole of ``.ci/run`` on a clean clone (run S3, section 6) took 131.2
-CPU-minutes (7,870 s of user and system time of all its processes, from
-``/usr/bin/time``) and 20 minutes of wall time on 8 cores. The table gives
-each bench's runs, simulated microseconds and minutes from the start to
-the end of each run (``python3 -m capwake.cost build/signoff/capwake
-build/signoff/capwake_core``). Each ngspice run is one thread and S3 ran no
-more runs than cores, so these minutes bound each bench's CPU time; they add
-up to 130.7 against the measured 131.2, which also holds the builds, DRC,
-LVS and extraction. Run S2 gave 128.3 CPU-minutes in all.
+The whole of ``.ci/run`` on a clean clone (run S6, section 6) took 141.9
+CPU-minutes (8,515 s of user and system time of all its processes, from
+``/usr/bin/time``) and 21 minutes of wall time on 8 cores, against the
+budget of 200. The table gives each bench's runs, simulated microseconds
+of whole macro and minutes from the start to the end of each run
+(``python3 -m capwake.cost build/signoff/capwake
+build/signoff/capwake_core``). Each ngspice run is one thread, so these
+minutes bound each simulation bench's CPU time; the flow runs OpenROAD on
+up to two threads, and one flow run took 92 CPU-seconds in 75 s (section
+9). The minutes add up to 141.5 against the measured 141.9, which also
+holds the builds, DRC, LVS and extraction. Runs S2, S3 and S5 gave 128.3,
+131.2 and 139.4 CPU-minutes in all. The model's block runs take about 3
+seconds of each transfer run.
 
 .. list-table::
    :header-rows: 1
@@ -263,46 +267,58 @@ LVS and extraction. Run S2 gave 128.3 CPU-minutes in all.
      - Runs
      - Simulated us
      - Minutes
-   * - transfer
+   * - transfer (command: block runs and whole macro)
      - 6
      - 1,146
-     - 47.9
+     - 48.1
    * - baseline
      - 16
      - 899
-     - 30.2
+     - 34.0
    * - wake
      - 6
      - 692
-     - 28.2
+     - 27.6
+   * - flow (command, OpenROAD)
+     - 3
+     - -
+     - 5.5
    * - fault small_miller_capacitor (stability)
      - 3
      - .ac
-     - 5.0
+     - 5.3
+   * - fault replica_length (midsupply_loop)
+     - 3
+     - transient
+     - 4.7
    * - stability
      - 3
      - .ac
-     - 5.4
+     - 4.4
    * - midsupply_loop
      - 3
      - transient
-     - 4.9
+     - 3.7
    * - core_gap
      - 3
      - transient
-     - 4.3
+     - 2.8
+   * - model (command: block runs and 42 us of whole macro)
+     - 3
+     - 126
+     - 1.8
    * - phases
      - 3
      - transient
-     - 1.9
+     - 1.3
    * - startup
      - 3
      - transient
-     - 1.7
+     - 1.2
    * - core_stability (capwake_core.toml)
      - 3
      - .ac
-     - 0.7
+     - 0.6
    * - sleep
      - 1
      - 30
@@ -310,21 +326,21 @@ LVS and extraction. Run S2 gave 128.3 CPU-minutes in all.
    * - opamp_gain
      - 3
      - DC
-     - 0.2
+     - 0.1
    * - noise
      - 3
      - .noise
      - 0.1
-   * - logic
-     - 3
+   * - logic, and fault ready_one_cycle_early (logic)
+     - 6
      - Icarus
      - 0.0
    * - all benches
      -
-     - 2,767
-     - 130.7
+     - 2,893
+     - 141.5
 
-On a 2-core machine the same run needs about 66 minutes of wall time plus
+On a 2-core machine the same run needs about 71 minutes of wall time plus
 the builds, inside the two-hour limit. signoff runs the logic command once
 for each corner although it has no_corners; each run now logs into its own
 folder, because three runs that shared one log file made one of them fail
@@ -447,13 +463,29 @@ held in phase 1, referred to the input through the ideal sensitivity
   logic command a log of its own, with an empty HOME: exit 0, SIGNOFF OPEN
   for capwake (only the pending model and flow rows fail) and SIGNOFF PASS
   for capwake_core, 131.2 CPU-minutes. Every figure of ``values.csv`` equals
-  S2's; the logic rows now have all three runs. The README's figures and
-  section 3's minutes come from S3.
+  S2's; the logic rows now have all three runs.
 * S4: ``.ci/run`` on a clean clone of commit 689a4b0 (the review's
   mends: comments, documents, tests of ``capwake/netlist.py``), with an
   empty HOME: exit 0, the same last lines as S3, 133.6 CPU-minutes
   (8,013 s of user and system time); every figure of ``values.csv`` equals
   S3's.
+* S5: ``.ci/run`` on a clean clone of commit f4760f1 (the model with its
+  block runs, the transfer and model command benches, the flow, the
+  replica and logic faults), with an empty HOME: exit 0, SIGNOFF PASS for
+  capwake (spec 32 of 32, goals, faults 3 of 3) and for capwake_core,
+  139.4 CPU-minutes (8,364 s), 21 minutes of wall time on 8 cores. Every
+  figure that S4 had equals S4's.
+* S6: ``.ci/run`` on a clean clone of commit 960c618, whose sequencer
+  sleeps at once when wake falls (``doc/design_notes.rst``, section 1.1),
+  with an empty HOME: exit 0, last line SIGNOFF PASS capwake_core: 5
+  passed; not applicable: lock, lef, rebuilt, goals, the line before it
+  SIGNOFF PASS for capwake; 141.9 CPU-minutes (8,515 s of user and system
+  time), 21 minutes of wall time on 8 cores; 75 tests passed. Against S5
+  only the sequencer's figures moved (setup slack 248.80 to 249.42 ns, hold
+  slack 0.120 to 0.100 ns, leakage 88.7 to 87.0 nW) and the sleep currents
+  (0.02686 to 0.02684 uA in the sleep bench, the model's mean current by
+  0.2 nA at most). The README, the datasheet and sections 3 and 7 to 9 use
+  S6.
 
 7. Model
 ========
@@ -511,9 +543,8 @@ model's figures and the mean avdd current at a 1% duty cycle of 10 ms:
 sync and START as measured, running until 100 us, asleep for the rest.
 
 The model agreed with the transistor transfer within the figures below
-(model_agreement_mv, limit 20 mV) in the ``signoff sim`` runs of the
-transfer bench at commit f4760f1 (run folder outside the repository), which
-the sign-off run repeats (section 6):
+(model_agreement_mv, limit 20 mV) in run S6; a ``signoff sim`` run of the
+transfer bench at commit f4760f1 and run S5 gave the same figures:
 
 .. list-table::
    :header-rows: 1
@@ -552,7 +583,9 @@ over its last three cycles with its second and third harmonics, and each
 step's settled value is the mean of its last 100 us. The figures below
 come from ``make records`` at commit f4760f1 (corner supplies, so the sine's
 gain error holds the spread of Rf and the supply of each corner against
-0.99 V at 3.3 V).
+0.99 V at 3.3 V); the same records from the model parameters of run S6
+(``python3 -m capwake.records build/signoff/capwake/spec/model``) are
+identical.
 
 .. list-table::
    :header-rows: 1
@@ -614,6 +647,40 @@ nets. The flow's own ``make lvs`` is not used: as installed here the
 platform names no LVS deck, so it compares nothing and exits 0. The flow
 is the ``flow`` command bench, which signoff runs once for each corner
 although it has no_corners; each run builds in its own folder.
+
+The figures of run S6 are listed below. The worst setup path is the half
+cycle into the clock-gate latch. The worst hold check is the run register
+into that latch at the fast corner (0.100 ns), and the removal of the
+synchroniser's reset at the count registers follows with 0.19 ns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - Limit
+     - Slow and fast
+     - Row
+   * - setup_slack_ns
+     - 0 or more
+     - 249.42
+     - flow_setup
+   * - hold_slack_ns
+     - 0 or more
+     - 0.100
+     - flow_hold
+   * - violations
+     - 0
+     - 0
+     - flow_routing
+   * - leakage_nw (slow Liberty, 125 C)
+     - printed only
+     - 87.0
+     - logic_leakage
+
+One run of the flow took 92 CPU-seconds and 75 s of wall time (a
+``/usr/bin/time`` run of ``make -s flow`` with an empty HOME); the routed
+design holds 96 standard cells on a 141.1 by 147.4 um die.
 
 10. Planted faults
 ==================

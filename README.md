@@ -76,19 +76,19 @@ domain.
 
 ## 3. Results
 
-The figures below come from run S3, `.ci/run` on a clean clone of commit
-1e9ecd1 (`doc/verification.rst`, section 6). The core (both TIAs, S1 to S7,
+The figures below come from run S6, `.ci/run` on a clean clone of commit
+960c618 with an empty HOME (`doc/verification.rst`, section 6). The core (both TIAs, S1 to S7,
 Cs) is simulated from its drawn layout, extracted with Magic; the other
 blocks from their schematics with estimated wire loads, since they are not
 drawn. stability_tia, tia_gap, core_sense_shift and noise use the same
 extraction; opamp_a0_swing and opamp_a0_mid read the opamp's schematic. Each
 figure is the worst over the corners that the row runs at, and a row that is
 not met stands in `signoff/pending` with its reason. Only a run whose last
-line reads SIGNOFF PASS is signed off; S3's reads SIGNOFF OPEN for capwake,
-because the model and flow rows are not built yet, and SIGNOFF PASS for
-capwake_core. The whole of `.ci/run` took 131.2 CPU-minutes.
+line reads SIGNOFF PASS is signed off; S6 ends in SIGNOFF PASS for capwake
+and for capwake_core, and its four planted faults are caught. The whole of
+`.ci/run` took 141.9 CPU-minutes.
 
-| Row | Limit | Run S3 (extracted core) | State |
+| Row | Limit | Run S6 (extracted core) | State |
 |---|---|---|---|
 | function_tt | 0.22 to 0.379 V/V | 0.3007 to 0.3013 | met |
 | function | 0.22 to 0.379 V/V | 0.2495 to 0.3608 | met |
@@ -105,7 +105,7 @@ capwake_core. The whole of `.ci/run` took 131.2 CPU-minutes.
 | baseline | 50 mV, 16 samples | -12.3 to +4.3 mV | met |
 | stray_sense_mismatch | 15 mV, 16 samples | -3.87 to +2.52 mV | met |
 | goal stray_sense_sum | 15 mV | 11.9 mV | met |
-| sleep_current | 1 uA at fast_hot | 0.027 uA (dvdd leakage 0.26 nA) | met |
+| sleep_current | 1 uA at fast_hot | 0.0268 uA (dvdd leakage 0.26 nA) | met |
 | stability_tia | 55 degrees | 73.1 degrees | met |
 | stability_subtractor | 55 degrees | 68.2 degrees | met |
 | stability_midsupply | 55 degrees | 66.4 degrees | met |
@@ -119,10 +119,23 @@ capwake_core. The whole of `.ci/run` took 131.2 CPU-minutes.
 | phase_gap | 3 ns | 3.59 ns | met |
 | phase_precharge_hold, phase_sleep_low | 1 | 1, 1 | met |
 | logic_bench, logic_reset | 0 | 0, 0 | met |
-| model_agreement, flow rows, logic_leakage, average_current | | not built yet | open |
+| model_agreement (model against transistors) | 20 mV | 2.10 to 2.75 mV | met |
+| average_current (model, printed) | none | 5.76 to 6.23 uA at 1% of 10 ms | printed |
+| flow_setup, flow_hold (routed sequencer) | 0 ns or more | 249.42 ns, 0.100 ns | met |
+| flow_routing | 0 | 0 | met |
+| logic_leakage (routed sequencer, printed) | none | 87.0 nW at 125 C | printed |
+
+The error and noise model, `capwake/model.py`, writes out as the design
+equation plus one line for each term that moves it (Rf spread, Cs at the
+corner, vcmx error, TIA offsets, finite gain, tracking, subtracter offset),
+with the ripple, the settling and the .noise estimate beside it. Its
+parameters come from block runs at each corner through the sign-off
+netlist (`capwake/bench.py`), and the transfer bench holds it to the
+transistors. The sequencer is taken through the stock OpenROAD flow for
+ihp-sg13g2 by `flow/run.py`.
 
 The drawn core (`signoff/capwake_core.toml`) passes DRC and LVS and its
-own limits in S3 (SIGNOFF PASS), and its planted layout fault is caught.
+own limits in S6 (SIGNOFF PASS), and its planted layout fault is caught.
 Outside CI, the block benches at the crossed corners miss phase_gap,
 tia_gap and core_sense_shift at a few crossings; those misses stand in
 `signoff/pending` and in `doc/verification.rst`, section 4. The open design
@@ -137,7 +150,9 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every figure by cor
 The project needs the tools below on PATH, with the IHP SG13G2 kit under
 `$PDK_ROOT/ihp-sg13g2`: xschem, ngspice with OSDI and d_cosim, OpenVAF,
 Icarus Verilog, Magic, Netgen, KLayout, Python 3 with NumPy and pytest, and
-`signoff`, the sign-off command of this machine. `signoff` judges every row
+`signoff`, the sign-off command of this machine. The sequencer's flow
+needs OpenROAD, Yosys and OpenROAD-flow-scripts (`$FLOW_HOME`, by default
+`/opt/orfs/flow`), and `make plots` needs matplotlib. `signoff` judges every row
 of the specification; only a run whose last line reads SIGNOFF PASS is
 signed off.
 
@@ -151,5 +166,8 @@ signed off.
 | `make layout-png` | Redraws `doc/capwake_core.png` from the GDS |
 | `make crossings` | Block benches at the crossed corners, outside CI (`doc/verification.rst`, section 4) |
 | `make windows` | Long-window copies of the whole-macro benches against the CI windows, outside CI (section 2) |
+| `make flow` | The sequencer through the stock OpenROAD flow, printing its slack, violations and leakage |
+| `make records` | The model bench at each corner, then a 1 kHz sensor and 1 pF steps through the model, outside CI (section 8) |
+| `make plots RUN=...` | Redraws the datasheet's PNGs in `doc/` from a finished sign-off run |
 
 CI runs `.ci/run`, which installs what the tests use and calls `make test`.
