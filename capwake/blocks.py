@@ -2,7 +2,6 @@
 # blocks.py    Block runs that give the model its parameters
 # ----------------------------------------------------------------------------
 
-import os
 import re
 import subprocess
 from collections import defaultdict
@@ -130,9 +129,11 @@ AC_HZ = 1e6
 
 
 def instance(fields, name, mapping):
-    nodes, model, parameters = (fields[1:3], None, fields[3:]) if fields[0][0] in "rc" else nodes_and_model(fields)
+    """A copy of a device line under a new name, on the mapped nets."""
     if fields[0][0] in "rc":
-        return f"{fields[0][0]}{name} {' '.join(mapping[node] for node in nodes)} {' '.join(parameters)}"
+        nodes, value = fields[1:3], fields[3:]
+        return f"{fields[0][0]}{name} {' '.join(mapping[node] for node in nodes)} {' '.join(value)}"
+    nodes, model, parameters = nodes_and_model(fields)
     return f"x{name} {' '.join(mapping.get(node, node) for node in nodes)} {model} {' '.join(parameters)}"
 
 

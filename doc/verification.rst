@@ -700,7 +700,10 @@ it rebuilds and reruns one row.
      - stability_subtractor
    * - replica_length
      - vcmx driver's replica NMOS drawn 2 um long, its output device 1 um;
-       moves the model's vcmx term
+       moves the model's vcmx term, and with it the model's offset at
+       Cx = Cs from -0.40 to -31.6 mV and its sensitivity from 397.9 to
+       391.7 mV/pF at tt (``signoff sim`` of the model bench on a patched
+       copy)
      - vcmx_error (25.8 mV at tt in a ``signoff sim`` run of the patched
        copy)
    * - cf_row_typo (``signoff/capwake_core.toml``)
