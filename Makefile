@@ -123,13 +123,13 @@ flow: rtl/sequencer.sv
 # Datasheet plots
 # ----------------------------------------------------------------------------
 
-# Redraws the committed PNGs of doc/datasheet.rst (all of doc/*.png but
-# capwake_core.png) from a finished sign-off run and its model runs.
+# Redraws every committed PNG of doc/datasheet.rst: the curves from a
+# finished sign-off run and its model runs, and the layout from the GDS.
 RUN   = build/signoff/capwake
 MODEL = $(RUN)/spec/model
 
 .PHONY: plots
-plots:
+plots: layout-png
 	python3 doc/plots.py --run $(RUN) --model $(MODEL) --out doc
 
 # ----------------------------------------------------------------------------

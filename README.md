@@ -168,6 +168,6 @@ signed off.
 | `make windows` | Long-window copies of the whole-macro benches against the CI windows, outside CI (section 2) |
 | `make flow` | The sequencer through the stock OpenROAD flow, printing its slack, violations and leakage |
 | `make records` | The model bench at each corner, then a 1 kHz sensor and 1 pF steps through the model, outside CI (section 8) |
-| `make plots RUN=...` | Redraws the datasheet's PNGs in `doc/` from a finished sign-off run |
+| `make plots RUN=...` | Redraws every PNG of the datasheet in `doc/`: the curves from a finished sign-off run and its model runs, the layout from the GDS |
 
 CI runs `.ci/run`, which installs what the tests use and calls `make test`.
