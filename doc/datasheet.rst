@@ -252,7 +252,8 @@ Every figure comes from run S6, ``.ci/run`` on a clean clone of commit
 960c618 with an empty HOME (``doc/verification.rst``, section 6), whose
 sign-off ends in SIGNOFF PASS for capwake and for capwake_core. The model's
 figures come from the transfer and model benches of the same run. Limits
-are those of the specification. A pair of values
+are those of the specification. Every plot is drawn by ``make plots`` from
+run S6 and the layout. A pair of values
 in one cell is given as Cx = 0 / Cx = 5 pF, or as -40 C / 125 C for the
 transfer.
 
