@@ -486,6 +486,12 @@ held in phase 1, referred to the input through the ideal sensitivity
   (0.02686 to 0.02684 uA in the sleep bench, the model's mean current by
   0.2 nA at most). The README, the datasheet and sections 3 and 7 to 9 use
   S6.
+* S7: ``.ci/run`` on a clean clone of commit 1d759d2 (the block runs'
+  device copy rewritten without a change to the decks it writes, the plots
+  target, documents), with an empty HOME: exit 0, SIGNOFF PASS for capwake
+  and for capwake_core, 130.3 CPU-minutes (7,818 s), 19 minutes of wall
+  time on 8 cores; 75 tests passed; every figure of ``values.csv`` equals
+  S6's.
 
 7. Model
 ========
