@@ -137,21 +137,24 @@ def characterise(header, netlist, workdir, vdd):
         if name not in held:
             raise BlockError(f"the held run printed no {name}")
 
-    r1n, r2n = resistance(passives["r1n"]), resistance(passives["r2n"])
-    g = r2n / r1n
     vcm = held["vcm_v"]
-    vos1, vos2 = held["out1_v"] - vcm, held["out2_v"] - vcm
-    vos_sub = (held["out_v"] - vcm - g * (vos2 - vos1)) / (1 + g)
-    parameters = model.Parameters(
+    partial = model.Parameters(
         vdd=vdd,
         rf1=resistance(passives["rf1"]), rf2=resistance(passives["rf2"]),
         cf1=passives["cf1"], cf2=passives["cf2"], cs=passives["cs"],
-        r1n=r1n, r2n=r2n, r1p=resistance(passives["r1p"]), r2p=resistance(passives["r2p"]),
+        r1n=resistance(passives["r1n"]), r2n=resistance(passives["r2n"]),
+        r1p=resistance(passives["r1p"]), r2p=resistance(passives["r2p"]),
         c2n=passives["c2n"], c_tap=passives["ctap"],
         c_stray=sense_pad() + sense_wiring(netlist),
-        vcm=vcm, vcmx=held["vcmx_v"], vos1=vos1, vos2=vos2, vos_sub=vos_sub,
-        gbw_hz=opamp["gbw_hz"], error_levels=tuple(levels), error_volts=tuple(errors),
+        vcm=vcm, vcmx=held["vcmx_v"], vos1=held["out1_v"] - vcm, vos2=held["out2_v"] - vcm,
+        vos_sub=0.0, gbw_hz=opamp["gbw_hz"], error_levels=tuple(levels), error_volts=tuple(errors),
         onoise_v=held["onoise_v"])
+
+    # the held run's out, less what the two TIA offsets give through the
+    # subtracter, is its own offset times its noise gain
+    g, g_reference = model.gain(partial), model.reference_gain(partial)
+    rest = held["out_v"] - vcm - g_reference * partial.vos2 + g * partial.vos1
+    parameters = dataclasses.replace(partial, vos_sub=rest / (1 + g))
 
     # kept with the run, for the records and plots made after sign-off
     (workdir / "parameters.json").write_text(json.dumps(dataclasses.asdict(parameters), indent=1) + "\n")

@@ -86,6 +86,11 @@ def gain(p):
     return p.r2n / p.r1n
 
 
+def reference_gain(p):
+    """Gain from out2 through the divider R1p, R2p of the reference leg."""
+    return p.r2p / (p.r1p + p.r2p) * (1 + gain(p))
+
+
 def tia_error(p, level):
     """Virtual-ground error of a TIA opamp at an output level from vcm,
     without its offset, which the held run gives for each TIA."""
@@ -115,6 +120,7 @@ def terms(cx, p):
         "tia_offset":  -g * (p.vos1 - p.vos2) * sense_gain,
         "finite_gain": -g * (tia_error(p, out1) - tia_error(p, out2)) * sense_gain,
         "tracking":    swing * sense_gain / (rf * cf * 2 * math.pi * p.gbw_hz),
+        "legs":        (reference_gain(p) - g) * out2,
         "subtractor":  (1 + g) * p.vos_sub,
     }
 

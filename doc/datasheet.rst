@@ -744,7 +744,7 @@ one line of ``capwake/model.py``:
 ::
 
     out          = vcm + ideal + rf_spread + cs_corner + vcmx_error
-                       + tia_offset + finite_gain + tracking + subtractor
+                       + tia_offset + finite_gain + tracking + legs + subtractor
 
     ideal        =  0.5 · Rf0 · f · Vdd · (Cx - Cs0)
     rf_spread    =  (g · Rf - 0.5 · Rf0) · f · Vdd · (Cx - Cs0)
@@ -753,10 +753,12 @@ one line of ``capwake/model.py``:
     tia_offset   = -g · (Vos1 - Vos2) · (1 + 2 · f · Rf · Csense)
     finite_gain  = -g · (e(out1) - e(out2)) · (1 + 2 · f · Rf · Csense)
     tracking     =  swing · (1 + 2 · f · Rf · Csense) / (2π · GBW · Rf · Cf)
+    legs         =  (g_ref - g) · (out2 - vcm)
     subtractor   =  (1 + g) · Vos_sub
 
     Rf0, Cs0     design values, 120 kOhm and 2.5 pF
-    g            R2/R1 of the subtracter
+    g            R2/R1 of the subtracter's inverting leg
+    g_ref        (1 + g) · R2/(R1 + R2) of its reference leg, g when the legs match
     Rf, Cf       means of the two TIAs
     Csense       Cx + Cs + Cstray
     swing        g · Rf · f · Vdd · (Cx - Cs)

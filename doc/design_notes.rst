@@ -21,9 +21,9 @@ schematic made while the block was designed, which were not kept.
   the clock after rst_n fell, because the clock-gate latch is closed while
   the clock is high. The latch is now cleared by reset.
 * The same bench showed one last clk_run pulse after wake falls, because the
-  gate opened on the low phase before the fall. This is the intended
-  behaviour (the sequencer sleeps within one cycle) and the bench's reference
-  model now expects it.
+  gate opened on the low phase before the fall. It was first taken as
+  intended, since the sequencer slept within one cycle; the reset change
+  below removed it.
 * A fall of wake cleared the synchroniser at once, and the state and output
   registers then saw a new next state within the same cycle, so a fall close
   to a clock edge could leave one of them metastable for a cycle (found by
@@ -267,17 +267,32 @@ schematic made while the block was designed, which were not kept.
   between packets sees the -20 dB/decade part of the gain instead (23.3 MHz
   at tt, read as the gain times frequency from 30 to 300 kHz). The tracking
   term came out 2.5 times too large, and the model differed from the
-  transistor transfer by 7.3 mV at slow_cold and -40 C. The opamp block run
-  now reads the GBW at 100 kHz, and the six transfer runs agree within 2.1
-  to 2.7 mV.
+  transistor transfer by 7.3 mV at slow_cold and -40 C (``signoff sim``
+  runs of the transfer and model benches before commit f4760f1, folders
+  outside the repository). The opamp block run now reads
+  the GBW at 100 kHz, and the six transfer runs of run S6 agree within 2.1
+  to 2.8 mV.
 * The block runs' log check matched "error" in a deck's own title line and
   in ngspice's "Warning: singular matrix" notes, which ngspice prints before
   dynamic gmin stepping finds the operating point of the kit's resistor
   model at 27 C. The check now reads ngspice's error lines, "timestep too
   small", missing vectors and files, and every failed step or measure.
 * rppd has no voltage coefficient to speak of in the kit's model (Rf moves
-  by 4 ppm from -1.2 to +1.2 V across it), so the model takes each resistor
-  from the slope of its I-V sweep.
+  by 4 ppm from -1.2 to +1.2 V across it, in a hand run of the passives
+  block at slow_cold outside the repository), so the model takes each
+  resistor from the slope of its I-V sweep.
+* The held run first echoed its levels with six digits, which rounds vcm
+  and the TIA offsets to 10 uV and made both offsets read -0.190 mV
+  exactly. The deck prints them with ngspice's full precision.
+* The first cut of the records drove each pole with the input at the end
+  of each 0.25 us step, which leads the output by half a step (0.09 degrees
+  at 1 kHz); the known-answer test of the sine's lag found it. Each pole is
+  now driven by the mean of its input over the step.
+* The model took the subtracter's gain from the R1 and R2 of the inverting
+  leg alone, although it reads the reference leg too, so a slip in one
+  leg's resistor would have escaped it. A ``legs`` term now carries the
+  gain of out2 through the reference leg's divider; with matched legs it
+  is zero and no figure of run S6 moves.
 * The model's out at Cx = 0 stays about 2.5 mV below the transistors' at
   every corner while the other points agree within 1 mV, so about 0.13% of
   the gain is still unexplained. The charge injection of the plate switches
@@ -316,8 +331,9 @@ have no row.
 * OpenSTA does not time the AND gate that makes clk_run, because the gated
   clock only reaches an output port, so the check of the gate's enable
   against the fall of clk is not in the flow's hold slack. The latch output
-  changes 0.15 ns (fast) and 0.37 ns (slow) after clk falls at the gate, by
-  the flow's arrival times without derate; the latch is transparent only
+  changed 0.15 ns (fast) and 0.37 ns (slow) after clk falls at the gate, by
+  the arrival times without derate of a flow run before the reset change
+  (``make flow`` with the RTL of commit f4760f1, not rerun since); the latch is transparent only
   while clk is low, so the enable can only change in the low phase.
 * The flow's figures use its own nominal-RC extraction. The fast corner's
   hold slack of 0.10 ns (run S6) is the figure that minimum RC would move.

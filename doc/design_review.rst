@@ -245,8 +245,8 @@ shown on a run or in the design files.
      - minor
      - None needed: the gate's latch is transparent only while clk is
        low, so its output can only change in the low phase. The arrival
-       times read 0.15 ns (fast) and 0.37 ns (slow) after the fall of clk
-       at the gate.
+       times of a flow run before finding 18's change read 0.15 ns (fast)
+       and 0.37 ns (slow) after the fall of clk at the gate.
      - not covered by a row; ``doc/design_notes.rst``, section 2
    * - 20
      - The flow's ``make lvs`` exits 0 on ihp-sg13g2 as installed, because

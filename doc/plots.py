@@ -19,6 +19,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from capwake import measure, records
+from capwake.blocks import FIGURE
 from capwake.measure import MeasureError
 from capwake.model import ModelError
 
@@ -47,7 +48,6 @@ class PlotError(Exception):
 # Reading the run
 # ----------------------------------------------------------------------------
 
-FIGURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)\s*$", re.IGNORECASE)
 
 
 def printed_figures(folder):

@@ -500,7 +500,8 @@ held in phase 1, referred to the input through the ideal sensitivity
 values, plus one line for each term that moves it at a corner: the spread
 of Rf, Cs at the corner, the vcmx error, the offset difference of the two
 TIAs, their finite gain (as the opamp's input error over its output
-swing), the tracking term, and the subtracter's offset. The ripple, the
+swing), the tracking term, the gain of the reference leg against the
+inverting one, and the subtracter's offset. The ripple, the
 settling from precharge through Rf·Cf and R2·C2, and the .noise estimate
 are separate functions of the same parameters. ``tests/test_model.py``
 holds known answers for each term (396 mV/pF at 3.3 V, 1.8 mV of out for
@@ -685,8 +686,9 @@ synchroniser's reset at the count registers follows with 0.19 ns.
      - logic_leakage
 
 One run of the flow took 92 CPU-seconds and 75 s of wall time (a
-``/usr/bin/time`` run of ``make -s flow`` with an empty HOME); the routed
-design holds 96 standard cells on a 141.1 by 147.4 um die.
+``/usr/bin/time`` run of ``make -s flow`` with an empty HOME, with the
+RTL of commit f4760f1, before the reset change); the routed
+design of run S6 holds 96 standard cells on a 141.1 by 147.4 um die.
 
 10. Planted faults
 ==================

@@ -60,6 +60,14 @@ def test_subtracter_offset_is_multiplied_by_its_noise_gain():
     assert model.settled(2.5e-12, ideal(vos_sub=1e-3)) - VDD / 2 == pytest.approx(1.5e-3, rel=1e-6)
 
 
+def test_a_reference_leg_of_other_ratio_moves_the_gain_of_out2():
+    # R2p halved: out2 reaches out through 1.5*100k/500k = 0.3 instead of 0.5
+    slip = ideal(r2p=100e3)
+    assert model.reference_gain(slip) == pytest.approx(0.3)
+    assert model.settled(5e-12, slip) - VDD / 2 == pytest.approx(0.99 * 0.8, rel=1e-6)
+    assert model.settled(2.5e-12, slip) - VDD / 2 == pytest.approx(0.0, abs=1e-9)
+
+
 def test_finite_gain_shrinks_the_swing():
     # error of 1 mV per V of output, the same at both TIAs
     lossy = ideal(error_volts=(1.5e-3, 0.0, -1.5e-3))
@@ -250,3 +258,14 @@ def test_garbled_parameter_files_fail(tmp_path):
     path.write_text(__import__("json").dumps(values))
     with pytest.raises(ModelError):
         records.load_parameters(path)
+
+
+def test_sequencer_timing_is_the_rtl_s():
+    import re
+    from pathlib import Path
+    text = (Path(__file__).resolve().parent.parent / "rtl" / "sequencer.sv").read_text()
+    found = dict(re.findall(r"parameter\s+int\s+unsigned\s+(\w+)\s*=\s*(\d+)", text))
+    assert int(found["START_CYCLES"]) == model.START_CYCLES
+    assert int(found["READY_CYCLE"]) == model.READY_CYCLE
+    # two flops of the wake synchroniser ahead of the state register
+    assert text.count("wake_sync <= wake_meta;") == 1 and model.SYNC_CYCLES == 2

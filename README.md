@@ -127,8 +127,9 @@ and for capwake_core, and its four planted faults are caught. The whole of
 
 The error and noise model, `capwake/model.py`, writes out as the design
 equation plus one line for each term that moves it (Rf spread, Cs at the
-corner, vcmx error, TIA offsets, finite gain, tracking, subtracter offset),
-with the ripple, the settling and the .noise estimate beside it. Its
+corner, vcmx error, TIA offsets, finite gain, tracking, the subtracter's
+legs and offset), with the ripple, the settling and the .noise estimate
+beside it. Its
 parameters come from block runs at each corner through the sign-off
 netlist (`capwake/bench.py`), and the transfer bench holds it to the
 transistors. The sequencer is taken through the stock OpenROAD flow for
