@@ -492,6 +492,12 @@ held in phase 1, referred to the input through the ideal sensitivity
   and for capwake_core, 130.3 CPU-minutes (7,818 s), 19 minutes of wall
   time on 8 cores; 75 tests passed; every figure of ``values.csv`` equals
   S6's.
+* S8: ``.ci/run`` on a clean clone of commit f397768 (the review's mends:
+  the model's reference-leg term, a test of its sequencer timing against
+  the RTL, documents), with an empty HOME: exit 0, SIGNOFF PASS for capwake
+  and for capwake_core, 140.6 CPU-minutes (8,437 s), 21 minutes of wall
+  time on 8 cores; 77 tests passed; every figure of ``values.csv`` equals
+  S7's.
 
 7. Model
 ========
