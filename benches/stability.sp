@@ -115,20 +115,31 @@ xbias2   avdd 0 ibias_copy high low tia1_copy tia2_copy sub_copy ib_copy   bias
 .include $ROOT/build/netlist/midsupply_probe.spice
 
 * ----------------------------------------------------------------------------
-* Midsupply cell and its probe copy, plates held as in phase 2
+* Midsupply cell and its probe copy, loads held in each state from .control
 * ----------------------------------------------------------------------------
 
-* pins from en to p2db: en enb pre preb p1 p1b p1d p1db p2 p2b p2d p2db
+* switch controls of the midsupply's loads, apart from those of xcore
+vmpre    mid_pre 0     0
+vmpreb   mid_preb 0    {vdd}
+vmp1     mid_p1 0      0
+vmp1b    mid_p1b 0     {vdd}
+vmp1d    mid_p1d 0     0
+vmp1db   mid_p1db 0    {vdd}
+vmp2     mid_p2 0      {vdd}
+vmp2b    mid_p2b 0     0
+vmp2d    mid_p2d 0     {vdd}
+vmp2db   mid_p2db 0    0
+
 xmid_cell     avdd 0 vcm_cell vcmx_cell ib_cell high low          midsupply
-xload_cell    avdd 0 vcm_cell vcmx_cell tia1_cell tia2_cell sub_cell
-+             high low low high low high low high high low high low
+xload_cell    avdd 0 vcm_cell vcmx_cell tia1_cell tia2_cell sub_cell high low
++             mid_pre mid_preb mid_p1 mid_p1b mid_p1d mid_p1db mid_p2 mid_p2b mid_p2d mid_p2db
 +             out1_cell out2_cell out_cell                         midsupply_load cx=5p cstray=10p
 itest_cell    0 vcm_cell              dc 0 ac 0
 itestx_cell   0 vcmx_cell             dc 0 ac 0
 
 xmid_copy     avdd 0 vcm_copy vcmx_copy ib_copy high low          midsupply_probe
-xload_copy    avdd 0 vcm_copy vcmx_copy tia1_copy tia2_copy sub_copy
-+             high low low high low high low high high low high low
+xload_copy    avdd 0 vcm_copy vcmx_copy tia1_copy tia2_copy sub_copy high low
++             mid_pre mid_preb mid_p1 mid_p1b mid_p1d mid_p1db mid_p2 mid_p2b mid_p2d mid_p2db
 +             out1_copy out2_copy out_copy                         midsupply_load cx=5p cstray=10p
 itest_copy    0 vcm_copy              dc 0 ac 0
 itestx_copy   0 vcmx_copy             dc 0 ac 0
@@ -279,135 +290,166 @@ echo "tia_pm_deg = $tia_pm"
 echo "subtractor_pm_deg = $sub_pm"
 
 * ----------------------------------------------------------------------------
-* Midsupply probe copy against the cell
+* Midsupply in phase 1, phase 2 and precharge
 * ----------------------------------------------------------------------------
 
-* The copy must match the cell at the operating point and in the impedance
-* of both pins before its loop gains stand for the cell's. Every figure of
-* the check is first set to a failing value, so that a failed analysis or a
-* missing vector fails the check.
-set copy_ok = 0
-op
-let op_worst = 1
-let op_worst = abs(v(vcm_cell) - v(vcm_copy))
-let step = 1
-let step = abs(v(vcmx_cell) - v(vcmx_copy))
-if step gt op_worst
-  let op_worst = step
-end
-let step = 1
-let step = abs(v(xmid_cell.drive) - v(xmid_copy.drive))
-if step gt op_worst
-  let op_worst = step
-end
-let step = 1
-let step = abs(v(xmid_cell.control) - v(xmid_copy.control))
-if step gt op_worst
-  let op_worst = step
-end
-let step = 1
-let step = abs(v(xmid_cell.gate_n) - v(xmid_copy.gate_n))
-if step gt op_worst
-  let op_worst = step
-end
-let step = 1
-let step = abs(v(xmid_cell.gate_p) - v(xmid_copy.gate_p))
-if step gt op_worst
-  let op_worst = step
-end
-set op_run = $curplot
+* In precharge vcm also drives sense through S7 and the subtracter's
+* reference leg, with the plates on vcmx. Every figure of the probe check is
+* first set to a failing value, so that a failed analysis or a missing vector
+* fails the check.
+set mid_pm = 1000
+set mid_ok = 1
+foreach state 1 2 3
+  alter vmp1 dc = 0
+  alter vmp1b dc = $&on
+  alter vmp1d dc = 0
+  alter vmp1db dc = $&on
+  alter vmp2 dc = 0
+  alter vmp2b dc = $&on
+  alter vmp2d dc = 0
+  alter vmp2db dc = $&on
+  alter vmpre dc = 0
+  alter vmpreb dc = $&on
+  if $state = 1
+    alter vmp1 dc = $&on
+    alter vmp1b dc = 0
+    alter vmp1d dc = $&on
+    alter vmp1db dc = 0
+  end
+  if $state = 2
+    alter vmp2 dc = $&on
+    alter vmp2b dc = 0
+    alter vmp2d dc = $&on
+    alter vmp2db dc = 0
+  end
+  if $state = 3
+    alter vmp2d dc = $&on
+    alter vmp2db dc = 0
+    alter vmpre dc = $&on
+    alter vmpreb dc = 0
+  end
 
-alter itest_cell acmag = 1
-alter itestx_cell acmag = 1
-alter itest_copy acmag = 1
-alter itestx_copy acmag = 1
-ac dec 10 1k 100meg
-let z_points = 0
-let z_points = length(frequency)
-let z_step = 1
-let z_step = vecmax(abs(v(vcm_cell) - v(vcm_copy))/abs(v(vcm_cell)))
-let zx_step = 1
-let zx_step = vecmax(abs(v(vcmx_cell) - v(vcmx_copy))/abs(v(vcmx_cell)))
-alter itest_cell acmag = 0
-alter itestx_cell acmag = 0
-alter itest_copy acmag = 0
-alter itestx_copy acmag = 0
-let op_worst = 1
-let op_worst = {$op_run}.op_worst
-echo "probe copy against the cell: $&op_worst V at the operating point, $&z_step and $&zx_step of the pin impedances"
-if op_worst lt 1e-5 & z_step lt 1e-3 & zx_step lt 1e-3 & z_points gt 1
-  set copy_ok = 1
-end
+  * probe copy against the cell, at the operating point and in the
+  * impedance of both pins
+  op
+  let op_worst = 1
+  let op_worst = abs(v(vcm_cell) - v(vcm_copy))
+  let step = 1
+  let step = abs(v(vcmx_cell) - v(vcmx_copy))
+  if step gt op_worst
+    let op_worst = step
+  end
+  let step = 1
+  let step = abs(v(xmid_cell.drive) - v(xmid_copy.drive))
+  if step gt op_worst
+    let op_worst = step
+  end
+  let step = 1
+  let step = abs(v(xmid_cell.control) - v(xmid_copy.control))
+  if step gt op_worst
+    let op_worst = step
+  end
+  let step = 1
+  let step = abs(v(xmid_cell.gate_n) - v(xmid_copy.gate_n))
+  if step gt op_worst
+    let op_worst = step
+  end
+  let step = 1
+  let step = abs(v(xmid_cell.gate_p) - v(xmid_copy.gate_p))
+  if step gt op_worst
+    let op_worst = step
+  end
+  set op_run = $curplot
 
-* ----------------------------------------------------------------------------
-* Midsupply loop gains from the Tian probes
-* ----------------------------------------------------------------------------
+  alter itest_cell acmag = 1
+  alter itestx_cell acmag = 1
+  alter itest_copy acmag = 1
+  alter itestx_copy acmag = 1
+  ac dec 10 1k 100meg
+  let z_points = 0
+  let z_points = length(frequency)
+  let z_step = 1
+  let z_step = vecmax(abs(v(vcm_cell) - v(vcm_copy))/abs(v(vcm_cell)))
+  let zx_step = 1
+  let zx_step = vecmax(abs(v(vcmx_cell) - v(vcmx_copy))/abs(v(vcmx_cell)))
+  alter itest_cell acmag = 0
+  alter itestx_cell acmag = 0
+  alter itest_copy acmag = 0
+  alter itestx_copy acmag = 0
+  let op_worst = 1
+  let op_worst = {$op_run}.op_worst
+  echo "midsupply state $state, probe copy against the cell: $&op_worst V at the operating point, $&z_step and $&zx_step of the pin impedances"
+  if op_worst ge 1e-5 | z_step ge 1e-3 | zx_step ge 1e-3 | z_points le 1
+    set mid_ok = 0
+  end
 
-* vcm amplifier input, series voltage then shunt current
-alter @v.xmid_copy.vprobe1[acmag] = 1
-ac dec 20 1k 100meg
-let ydrive = v(vcm_copy)
-let xsense = v(xmid_copy.vcm_sense)
-set voltage_run = $curplot
-alter @v.xmid_copy.vprobe1[acmag] = 0
-alter @i.xmid_copy.iprobe1[acmag] = 1
-ac dec 20 1k 100meg
-let probe_current = i(v.xmid_copy.vprobe1)
-alter @i.xmid_copy.iprobe1[acmag] = 0
-let loop_v = -{$voltage_run}.ydrive/{$voltage_run}.xsense
-let loop_i = probe_current/(1 - probe_current)
-let loop_vcm = (loop_v*loop_i - 1)/(loop_v + loop_i + 2)
-set vcm_run = $curplot
+  * vcm amplifier input, series voltage then shunt current
+  alter @v.xmid_copy.vprobe1[acmag] = 1
+  ac dec 20 1k 100meg
+  let ydrive = v(vcm_copy)
+  let xsense = v(xmid_copy.vcm_sense)
+  set voltage_run = $curplot
+  alter @v.xmid_copy.vprobe1[acmag] = 0
+  alter @i.xmid_copy.iprobe1[acmag] = 1
+  ac dec 20 1k 100meg
+  let probe_current = i(v.xmid_copy.vprobe1)
+  alter @i.xmid_copy.iprobe1[acmag] = 0
+  let loop_v = -{$voltage_run}.ydrive/{$voltage_run}.xsense
+  let loop_i = probe_current/(1 - probe_current)
+  let loop_vcm = (loop_v*loop_i - 1)/(loop_v + loop_i + 2)
+  set vcm_run = $curplot
 
-* replica amplifier output
-alter @v.xmid_copy.vprobe2[acmag] = 1
-ac dec 20 1k 100meg
-let ydrive = v(xmid_copy.control_out)
-let xsense = v(xmid_copy.control)
-set voltage_run = $curplot
-alter @v.xmid_copy.vprobe2[acmag] = 0
-alter @i.xmid_copy.iprobe2[acmag] = 1
-ac dec 20 1k 100meg
-let probe_current = i(v.xmid_copy.vprobe2)
-alter @i.xmid_copy.iprobe2[acmag] = 0
-let loop_v = -{$voltage_run}.ydrive/{$voltage_run}.xsense
-let loop_i = probe_current/(1 - probe_current)
-let loop_replica = (loop_v*loop_i - 1)/(loop_v + loop_i + 2)
-let loop_vcm = {$vcm_run}.loop_vcm
+  * replica amplifier output
+  alter @v.xmid_copy.vprobe2[acmag] = 1
+  ac dec 20 1k 100meg
+  let ydrive = v(xmid_copy.control_out)
+  let xsense = v(xmid_copy.control)
+  set voltage_run = $curplot
+  alter @v.xmid_copy.vprobe2[acmag] = 0
+  alter @i.xmid_copy.iprobe2[acmag] = 1
+  ac dec 20 1k 100meg
+  let probe_current = i(v.xmid_copy.vprobe2)
+  alter @i.xmid_copy.iprobe2[acmag] = 0
+  let loop_v = -{$voltage_run}.ydrive/{$voltage_run}.xsense
+  let loop_i = probe_current/(1 - probe_current)
+  let loop_replica = (loop_v*loop_i - 1)/(loop_v + loop_i + 2)
+  let loop_vcm = {$vcm_run}.loop_vcm
 
-* lowest margin over every downward 0 dB crossing of either loop
-let mid_margin = 1000
-let low_gain = 0
-foreach name loop_vcm loop_replica
-  let loop_db = db($name)
-  let loop_deg = 180/pi*cph($name)
-  let count = length(loop_db)
-  let own_margin = 1000
-  let crossings = 0
-  let k = 1
-  while k lt count
-    if loop_db[k-1] gt 0 & loop_db[k] le 0
-      let part = loop_db[k-1]/(loop_db[k-1] - loop_db[k])
-      let here = 180 + loop_deg[k-1] + part*(loop_deg[k] - loop_deg[k-1])
-      let crossings = crossings + 1
-      if here lt own_margin
-        let own_margin = here
+  * lowest margin over every downward 0 dB crossing of either loop
+  foreach name loop_vcm loop_replica
+    let loop_db = db($name)
+    let loop_deg = 180/pi*cph($name)
+    let count = length(loop_db)
+    let own_margin = 1000
+    let crossings = 0
+    let cross = 0
+    let k = 1
+    while k lt count
+      if loop_db[k-1] gt 0 & loop_db[k] le 0
+        let part = loop_db[k-1]/(loop_db[k-1] - loop_db[k])
+        let here = 180 + loop_deg[k-1] + part*(loop_deg[k] - loop_deg[k-1])
+        let crossings = crossings + 1
+        if here lt own_margin
+          let own_margin = here
+          let cross = real(frequency[k-1])*exp(part*ln(real(frequency[k])/real(frequency[k-1])))
+        end
       end
+      let k = k + 1
     end
-    let k = k + 1
+    let dc_db = loop_db[0]
+    echo "midsupply state $state $name: $&dc_db dB at 1 kHz, $&crossings crossings, crossover $&cross Hz, margin $&own_margin deg"
+    if dc_db lt 20 | crossings lt 1
+      set mid_ok = 0
+    end
+    if own_margin lt $mid_pm
+      set mid_pm = "$&own_margin"
+    end
   end
-  let dc_db = loop_db[0]
-  echo "midsupply $name: $&dc_db dB at 1 kHz, $&crossings crossings, margin $&own_margin deg"
-  if own_margin lt mid_margin
-    let mid_margin = own_margin
-  end
-  if dc_db lt 20 | crossings lt 1
-    let low_gain = 1
-  end
+  destroy all
 end
 
-if $copy_ok = 1 & low_gain = 0 & mid_margin lt 999
-  echo "midsupply_pm_deg = $&mid_margin"
+if $mid_ok = 1 & $mid_pm lt 999
+  echo "midsupply_pm_deg = $mid_pm"
 else
   echo "midsupply: the probe copy differs from the cell or a loop has no crossing"
 end

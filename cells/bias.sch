@@ -22,9 +22,15 @@ T {matches MB0} -40 932 0 0 0.2 0.2 {}
 T {matches MC0} 220 932 0 0 0.2 0.2 {}
 T {matches MB0} 480 932 0 0 0.2 0.2 {}
 T {Power-down clamps} -60 1100 0 0 0.4 0.4 {}
-T {minimum} -40 1282 0 0 0.2 0.2 {}
-T {minimum} 220 1282 0 0 0.2 0.2 {}
-T {Wire loads} -60 1450 0 0 0.4 0.4 {}
+T {rated length} -40 1282 0 0 0.2 0.2 {}
+T {rated length} 220 1282 0 0 0.2 0.2 {}
+T {holds stack1 at vss while
+the gate line falls, which
+would pull it under vss} 480 1282 0 0 0.2 0.2 {}
+T {as MCL3} 740 1282 0 0 0.2 0.2 {}
+T {as MCL3} 1000 1282 0 0 0.2 0.2 {}
+T {as MCL3} -40 1512 0 0 0.2 0.2 {}
+T {Wire loads} -60 1680 0 0 0.4 0.4 {}
 C {iopin.sym} -300 60 0 0 {name=p1 lab=avdd}
 C {iopin.sym} -300 100 0 0 {name=p2 lab=vss}
 C {iopin.sym} -300 140 0 0 {name=p3 lab=ibias}
@@ -167,8 +173,8 @@ C {lab_pin.sym} 500 870 0 0 {name=l42 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 540 900 0 1 {name=l43 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 540 870 0 1 {name=l44 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1220 0 0 {name=MCL1
-l=0.45u
-w=1u
+l=0.6u
+w=1.5u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -179,8 +185,8 @@ C {lab_pin.sym} -20 1220 0 0 {name=l46 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 20 1250 0 1 {name=l47 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 1220 0 1 {name=l48 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 260 1220 0 0 {name=MCL2
-l=0.45u
-w=1u
+l=0.6u
+w=1.5u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -190,24 +196,72 @@ C {lab_pin.sym} 280 1190 0 1 {name=l49 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 240 1220 0 0 {name=l50 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 280 1250 0 1 {name=l51 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 280 1220 0 1 {name=l52 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 0 1570 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 0 1540 0 0 {name=l53 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 0 1600 0 0 {name=l54 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 260 1570 0 0 {name=CW2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 260 1540 0 0 {name=l55 sig_type=std_logic lab=cascode}
-C {lab_pin.sym} 260 1600 0 0 {name=l56 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 520 1570 0 0 {name=CW3 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 520 1540 0 0 {name=l57 sig_type=std_logic lab=gate}
-C {lab_pin.sym} 520 1600 0 0 {name=l58 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 780 1570 0 0 {name=CW4 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 780 1540 0 0 {name=l59 sig_type=std_logic lab=ib_tia1}
-C {lab_pin.sym} 780 1600 0 0 {name=l60 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1040 1570 0 0 {name=CW5 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1040 1540 0 0 {name=l61 sig_type=std_logic lab=ib_tia2}
-C {lab_pin.sym} 1040 1600 0 0 {name=l62 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 0 1800 0 0 {name=CW6 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 0 1770 0 0 {name=l63 sig_type=std_logic lab=ib_sub}
-C {lab_pin.sym} 0 1830 0 0 {name=l64 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 260 1800 0 0 {name=CW7 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 260 1770 0 0 {name=l65 sig_type=std_logic lab=ib_mid}
-C {lab_pin.sym} 260 1830 0 0 {name=l66 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 1220 0 0 {name=MCL3
+l=0.6u
+w=1.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 540 1190 0 1 {name=l67 sig_type=std_logic lab=stack1}
+C {lab_pin.sym} 500 1220 0 0 {name=l68 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 540 1250 0 1 {name=l69 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 540 1220 0 1 {name=l70 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 780 1220 0 0 {name=MCL4
+l=0.6u
+w=1.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 800 1190 0 1 {name=l71 sig_type=std_logic lab=stack2}
+C {lab_pin.sym} 760 1220 0 0 {name=l72 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 800 1250 0 1 {name=l73 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 800 1220 0 1 {name=l74 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 1220 0 0 {name=MCL5
+l=0.6u
+w=1.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1060 1190 0 1 {name=l75 sig_type=std_logic lab=stack3}
+C {lab_pin.sym} 1020 1220 0 0 {name=l76 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 1060 1250 0 1 {name=l77 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1060 1220 0 1 {name=l78 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1450 0 0 {name=MCL6
+l=0.6u
+w=1.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 1420 0 1 {name=l79 sig_type=std_logic lab=stack4}
+C {lab_pin.sym} -20 1450 0 0 {name=l80 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 20 1480 0 1 {name=l81 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 1450 0 1 {name=l82 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 0 1800 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 0 1770 0 0 {name=l53 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 0 1830 0 0 {name=l54 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 260 1800 0 0 {name=CW2 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 260 1770 0 0 {name=l55 sig_type=std_logic lab=cascode}
+C {lab_pin.sym} 260 1830 0 0 {name=l56 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 520 1800 0 0 {name=CW3 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 520 1770 0 0 {name=l57 sig_type=std_logic lab=gate}
+C {lab_pin.sym} 520 1830 0 0 {name=l58 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 780 1800 0 0 {name=CW4 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 780 1770 0 0 {name=l59 sig_type=std_logic lab=ib_tia1}
+C {lab_pin.sym} 780 1830 0 0 {name=l60 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1040 1800 0 0 {name=CW5 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1040 1770 0 0 {name=l61 sig_type=std_logic lab=ib_tia2}
+C {lab_pin.sym} 1040 1830 0 0 {name=l62 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 0 2030 0 0 {name=CW6 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 0 2000 0 0 {name=l63 sig_type=std_logic lab=ib_sub}
+C {lab_pin.sym} 0 2060 0 0 {name=l64 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 260 2030 0 0 {name=CW7 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 260 2000 0 0 {name=l65 sig_type=std_logic lab=ib_mid}
+C {lab_pin.sym} 260 2060 0 0 {name=l66 sig_type=std_logic lab=vss}

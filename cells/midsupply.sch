@@ -29,13 +29,17 @@ T {matches M1} 480 1052 0 0 0.2 0.2 {}
 T {long, low lambda across
 the mirror to drive gap} 740 1052 0 0 0.2 0.2 {}
 T {matches M3} 1000 1052 0 0 0.2 0.2 {}
-T {16 pF, dominant pole,
-70 degrees or more} -40 1282 0 0 0.2 0.2 {}
+T {32 pF, dominant pole, and a
+slew under that of vcm at
+wake; PMOS to avdd, since
+drive sits low} -40 1282 0 0 0.2 0.2 {}
 T {vcm follower} -60 1450 0 0 0.4 0.4 {}
 T {30 uA source, 3 units} -40 1632 0 0 0.2 0.2 {}
 T {own well, sinks the
 subtracter leg and kicks} 220 1632 0 0 0.2 0.2 {}
-T {20 pF, quiet vcm} 480 1632 0 0 0.2 0.2 {}
+T {10 pF of the quiet vcm} 480 1632 0 0 0.2 0.2 {}
+T {10 pF to avdd, so vcm
+follows avdd/2 at speed} 740 1632 0 0 0.2 0.2 {}
 T {Replica loop amplifier} -60 1800 0 0 0.4 0.4 {}
 T {5 uA tail} -40 1982 0 0 0.2 0.2 {}
 T {NMOS pair for an output
@@ -46,24 +50,27 @@ T {mirror load} 740 1982 0 0 0.2 0.2 {}
 T {matches ML3} 1000 1982 0 0 0.2 0.2 {}
 T {2 pF, single pole
 near 1 MHz} -40 2212 0 0 0.2 0.2 {}
+T {0.5 pF, holds replica_mirror
+under avdd when replica
+jumps at wake} 220 2212 0 0 0.2 0.2 {}
 T {Gate chain of the vcmx driver} -60 2380 0 0 0.4 0.4 {}
 T {about 10 uA, trimmed
 by the replica loop} -40 2562 0 0 0.2 0.2 {}
 T {one driver unit} 220 2562 0 0 0.2 0.2 {}
 T {one driver unit, own well} 480 2562 0 0 0.2 0.2 {}
 T {10 uA} 740 2562 0 0 0.2 0.2 {}
-T {opens in power-down so
-the well of MDPA never
-sees the clamped line} 1000 2562 0 0 0.2 0.2 {}
 T {6 pF, holds the gate
 through a kick} -40 2792 0 0 0.2 0.2 {}
-T {6 pF, as CGN} 220 2792 0 0 0.2 0.2 {}
+T {6 pF, as CGN, to avdd
+because gate_p sits low} 220 2792 0 0 0.2 0.2 {}
 T {Gate chain and output of the replica} -60 2960 0 0 0.4 0.4 {}
 T {matches MSA} -40 3142 0 0 0.2 0.2 {}
 T {matches MDNA} 220 3142 0 0 0.2 0.2 {}
 T {matches MDPA} 480 3142 0 0 0.2 0.2 {}
 T {matches MNSA} 740 3142 0 0 0.2 0.2 {}
-T {matches MGSA} 1000 3142 0 0 0.2 0.2 {}
+T {1.3 pF, slows the first rise
+of replica, whose kick would
+lift replica_mirror over avdd} 1000 3142 0 0 0.2 0.2 {}
 T {one driver unit with
 the drain bias of MON} -40 3372 0 0 0.2 0.2 {}
 T {one unit, as MOP} 220 3372 0 0 0.2 0.2 {}
@@ -73,20 +80,23 @@ T {6 units, 60 uA, pulls
 up after a negative kick} -40 3722 0 0 0.2 0.2 {}
 T {6 units in own well,
 sinks the 20.6 pC kick} 220 3722 0 0 0.2 0.2 {}
-T {15 pF, with the plates
-holds a kick to 0.4 V} 480 3722 0 0 0.2 0.2 {}
+T {15 pF in two units, with
+the plates holds a kick
+to 0.4 V} 480 3722 0 0 0.2 0.2 {}
 T {Power-down clamps} -60 3890 0 0 0.4 0.4 {}
-T {minimum} -40 4072 0 0 0.2 0.2 {}
-T {minimum} 220 4072 0 0 0.2 0.2 {}
-T {minimum} 480 4072 0 0 0.2 0.2 {}
+T {rated length} -40 4072 0 0 0.2 0.2 {}
+T {rated length} 220 4072 0 0 0.2 0.2 {}
+T {rated length} 480 4072 0 0 0.2 0.2 {}
 T {to vss, so vcm starts
-low and never overshoots} 740 4072 0 0 0.2 0.2 {}
-T {minimum} 1000 4072 0 0 0.2 0.2 {}
-T {minimum} -40 4302 0 0 0.2 0.2 {}
-T {minimum} 220 4302 0 0 0.2 0.2 {}
-T {minimum} 480 4302 0 0 0.2 0.2 {}
-T {minimum} 740 4302 0 0 0.2 0.2 {}
-T {minimum} 1000 4302 0 0 0.2 0.2 {}
+low at every wake} 740 4072 0 0 0.2 0.2 {}
+T {rated length} 1000 4072 0 0 0.2 0.2 {}
+T {rated length} -40 4302 0 0 0.2 0.2 {}
+T {rated length} 220 4302 0 0 0.2 0.2 {}
+T {to vss, so no drain of
+MDPA rises above its
+well at either edge} 480 4302 0 0 0.2 0.2 {}
+T {rated length} 740 4302 0 0 0.2 0.2 {}
+T {as MC8} 1000 4302 0 0 0.2 0.2 {}
 T {Wire loads} -60 4470 0 0 0.4 0.4 {}
 C {iopin.sym} -300 60 0 0 {name=p1 lab=avdd}
 C {iopin.sym} -300 100 0 0 {name=p2 lab=vss}
@@ -132,8 +142,8 @@ C {lab_pin.sym} 500 290 0 0 {name=l10 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 540 320 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 540 290 0 1 {name=l12 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 640 0 0 {name=MDS
-l=0.4u
-w=20u
+l=0.5u
+w=25u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -234,15 +244,18 @@ C {lab_pin.sym} 1060 960 0 1 {name=l39 sig_type=std_logic lab=drive}
 C {lab_pin.sym} 1020 990 0 0 {name=l40 sig_type=std_logic lab=mirror}
 C {lab_pin.sym} 1060 1020 0 1 {name=l41 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1060 990 0 1 {name=l42 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 0 1220 0 0 {name=CC
-model=cap_cmim
-w=103.3u
-l=103.3u
-m=1
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1220 0 0 {name=CC
+l=10u
+w=10u
+ng=1
+m=74
+model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 0 1190 0 0 {name=l43 sig_type=std_logic lab=drive}
-C {lab_pin.sym} 0 1250 0 0 {name=l44 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 1190 0 1 {name=l199 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} -20 1220 0 0 {name=l200 sig_type=std_logic lab=drive}
+C {lab_pin.sym} 20 1250 0 1 {name=l201 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 20 1220 0 1 {name=l202 sig_type=std_logic lab=avdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1570 0 0 {name=MFS
 l=1u
 w=8u
@@ -267,15 +280,30 @@ C {lab_pin.sym} 280 1600 0 1 {name=l49 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 240 1570 0 0 {name=l50 sig_type=std_logic lab=drive}
 C {lab_pin.sym} 280 1540 0 1 {name=l51 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 280 1570 0 1 {name=l52 sig_type=std_logic lab=vcm}
-C {sg13g2_pr/cap_cmim.sym} 520 1570 0 0 {name=CD
-model=cap_cmim
-w=115.5u
-l=115.5u
-m=1
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 1570 0 0 {name=CDN
+l=10u
+w=10u
+ng=1
+m=24
+model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 520 1540 0 0 {name=l53 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 520 1600 0 0 {name=l54 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 540 1540 0 1 {name=l203 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 500 1570 0 0 {name=l204 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 540 1600 0 1 {name=l205 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 540 1570 0 1 {name=l206 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 780 1570 0 0 {name=CDP
+l=10u
+w=10u
+ng=1
+m=24
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 800 1540 0 1 {name=l207 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 760 1570 0 0 {name=l208 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 800 1600 0 1 {name=l209 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 800 1570 0 1 {name=l210 sig_type=std_logic lab=avdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1920 0 0 {name=ML0
 l=1u
 w=4u
@@ -345,6 +373,15 @@ spiceprefix=X
 }
 C {lab_pin.sym} 0 2120 0 0 {name=l75 sig_type=std_logic lab=control}
 C {lab_pin.sym} 0 2180 0 0 {name=l76 sig_type=std_logic lab=avdd}
+C {sg13g2_pr/cap_cmim.sym} 260 2150 0 0 {name=CM
+model=cap_cmim
+w=18.3u
+l=18.3u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 260 2120 0 0 {name=l233 sig_type=std_logic lab=replica_mirror}
+C {lab_pin.sym} 260 2180 0 0 {name=l234 sig_type=std_logic lab=avdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 2500 0 0 {name=MSA
 l=1u
 w=8u
@@ -377,8 +414,8 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 540 2530 0 1 {name=l85 sig_type=std_logic lab=gate_p_diode}
-C {lab_pin.sym} 500 2500 0 0 {name=l86 sig_type=std_logic lab=gate_p_diode}
+C {lab_pin.sym} 540 2530 0 1 {name=l85 sig_type=std_logic lab=gate_p}
+C {lab_pin.sym} 500 2500 0 0 {name=l86 sig_type=std_logic lab=gate_p}
 C {lab_pin.sym} 540 2470 0 1 {name=l87 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 540 2500 0 1 {name=l88 sig_type=std_logic lab=vcm}
 C {sg13g2_pr/sg13_hv_nmos.sym} 780 2500 0 0 {name=MNSA
@@ -389,40 +426,34 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 800 2470 0 1 {name=l89 sig_type=std_logic lab=gate_p_diode}
+C {lab_pin.sym} 800 2470 0 1 {name=l89 sig_type=std_logic lab=gate_p}
 C {lab_pin.sym} 760 2500 0 0 {name=l90 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 800 2530 0 1 {name=l91 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 800 2500 0 1 {name=l92 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1040 2500 0 0 {name=MGSA
-l=0.45u
-w=1u
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 2730 0 0 {name=CGN
+l=10u
+w=10u
 ng=1
-m=1
+m=14
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1060 2470 0 1 {name=l93 sig_type=std_logic lab=gate_p_diode}
-C {lab_pin.sym} 1020 2500 0 0 {name=l94 sig_type=std_logic lab=en}
-C {lab_pin.sym} 1060 2530 0 1 {name=l95 sig_type=std_logic lab=gate_p}
-C {lab_pin.sym} 1060 2500 0 1 {name=l96 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 0 2730 0 0 {name=CGN
-model=cap_cmim
-w=63.2u
-l=63.2u
-m=1
+C {lab_pin.sym} 20 2700 0 1 {name=l211 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -20 2730 0 0 {name=l212 sig_type=std_logic lab=gate_n}
+C {lab_pin.sym} 20 2760 0 1 {name=l213 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 2730 0 1 {name=l214 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 260 2730 0 0 {name=CGP
+l=10u
+w=10u
+ng=1
+m=14
+model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 0 2700 0 0 {name=l97 sig_type=std_logic lab=gate_n}
-C {lab_pin.sym} 0 2760 0 0 {name=l98 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 260 2730 0 0 {name=CGP
-model=cap_cmim
-w=63.2u
-l=63.2u
-m=1
-spiceprefix=X
-}
-C {lab_pin.sym} 260 2700 0 0 {name=l99 sig_type=std_logic lab=gate_p}
-C {lab_pin.sym} 260 2760 0 0 {name=l100 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 280 2700 0 1 {name=l215 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 240 2730 0 0 {name=l216 sig_type=std_logic lab=gate_p}
+C {lab_pin.sym} 280 2760 0 1 {name=l217 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 280 2730 0 1 {name=l218 sig_type=std_logic lab=avdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 3080 0 0 {name=MSB
 l=1u
 w=8u
@@ -455,8 +486,8 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 540 3110 0 1 {name=l109 sig_type=std_logic lab=replica_gate_p_diode}
-C {lab_pin.sym} 500 3080 0 0 {name=l110 sig_type=std_logic lab=replica_gate_p_diode}
+C {lab_pin.sym} 540 3110 0 1 {name=l109 sig_type=std_logic lab=replica_gate_p}
+C {lab_pin.sym} 500 3080 0 0 {name=l110 sig_type=std_logic lab=replica_gate_p}
 C {lab_pin.sym} 540 3050 0 1 {name=l111 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 540 3080 0 1 {name=l112 sig_type=std_logic lab=vcm}
 C {sg13g2_pr/sg13_hv_nmos.sym} 780 3080 0 0 {name=MNSB
@@ -467,22 +498,22 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 800 3050 0 1 {name=l113 sig_type=std_logic lab=replica_gate_p_diode}
+C {lab_pin.sym} 800 3050 0 1 {name=l113 sig_type=std_logic lab=replica_gate_p}
 C {lab_pin.sym} 760 3080 0 0 {name=l114 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 800 3110 0 1 {name=l115 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 800 3080 0 1 {name=l116 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1040 3080 0 0 {name=MGSB
-l=0.45u
-w=1u
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 3080 0 0 {name=CGR
+l=10u
+w=10u
 ng=1
-m=1
+m=3
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1060 3050 0 1 {name=l117 sig_type=std_logic lab=replica_gate_p_diode}
-C {lab_pin.sym} 1020 3080 0 0 {name=l118 sig_type=std_logic lab=en}
-C {lab_pin.sym} 1060 3110 0 1 {name=l119 sig_type=std_logic lab=replica_gate_p}
-C {lab_pin.sym} 1060 3080 0 1 {name=l120 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1060 3050 0 1 {name=l229 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1020 3080 0 0 {name=l230 sig_type=std_logic lab=replica_gate_n}
+C {lab_pin.sym} 1060 3110 0 1 {name=l231 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1060 3080 0 1 {name=l232 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 3310 0 0 {name=MRN
 l=1u
 w=40u
@@ -542,16 +573,16 @@ C {lab_pin.sym} 280 3630 0 1 {name=l137 sig_type=std_logic lab=vcmx}
 C {lab_pin.sym} 280 3660 0 1 {name=l138 sig_type=std_logic lab=vcmx}
 C {sg13g2_pr/cap_cmim.sym} 520 3660 0 0 {name=CX
 model=cap_cmim
-w=100.0u
-l=100.0u
-m=1
+w=70.7u
+l=70.7u
+m=2
 spiceprefix=X
 }
-C {lab_pin.sym} 520 3630 0 0 {name=l139 sig_type=std_logic lab=vcmx}
-C {lab_pin.sym} 520 3690 0 0 {name=l140 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 520 3630 0 0 {name=l219 sig_type=std_logic lab=vcmx}
+C {lab_pin.sym} 520 3690 0 0 {name=l220 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 4010 0 0 {name=MC1
-l=0.4u
-w=1u
+l=0.5u
+w=1.25u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -562,8 +593,8 @@ C {lab_pin.sym} -20 4010 0 0 {name=l142 sig_type=std_logic lab=en}
 C {lab_pin.sym} 20 3980 0 1 {name=l143 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 20 4010 0 1 {name=l144 sig_type=std_logic lab=avdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 260 4010 0 0 {name=MC2
-l=0.45u
-w=1u
+l=0.6u
+w=1.5u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -574,8 +605,8 @@ C {lab_pin.sym} 240 4010 0 0 {name=l146 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 280 4040 0 1 {name=l147 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 280 4010 0 1 {name=l148 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 4010 0 0 {name=MC3
-l=0.45u
-w=1u
+l=0.6u
+w=1.5u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -586,8 +617,8 @@ C {lab_pin.sym} 500 4010 0 0 {name=l150 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 540 4040 0 1 {name=l151 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 540 4010 0 1 {name=l152 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 780 4010 0 0 {name=MC4
-l=0.45u
-w=1u
+l=0.6u
+w=1.5u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -598,8 +629,8 @@ C {lab_pin.sym} 760 4010 0 0 {name=l154 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 800 4040 0 1 {name=l155 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 800 4010 0 1 {name=l156 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1040 4010 0 0 {name=MC5
-l=0.4u
-w=1u
+l=0.5u
+w=1.25u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -610,8 +641,8 @@ C {lab_pin.sym} 1020 4010 0 0 {name=l158 sig_type=std_logic lab=en}
 C {lab_pin.sym} 1060 3980 0 1 {name=l159 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 1060 4010 0 1 {name=l160 sig_type=std_logic lab=avdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 4240 0 0 {name=MC6
-l=0.4u
-w=1u
+l=0.5u
+w=1.25u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -622,8 +653,8 @@ C {lab_pin.sym} -20 4240 0 0 {name=l162 sig_type=std_logic lab=en}
 C {lab_pin.sym} 20 4210 0 1 {name=l163 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 20 4240 0 1 {name=l164 sig_type=std_logic lab=avdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 260 4240 0 0 {name=MC7
-l=0.45u
-w=1u
+l=0.6u
+w=1.5u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -633,21 +664,21 @@ C {lab_pin.sym} 280 4210 0 1 {name=l165 sig_type=std_logic lab=gate_n}
 C {lab_pin.sym} 240 4240 0 0 {name=l166 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 280 4270 0 1 {name=l167 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 280 4240 0 1 {name=l168 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 520 4240 0 0 {name=MC8
-l=0.4u
-w=1u
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 4240 0 0 {name=MC8
+l=0.6u
+w=1.5u
 ng=1
 m=1
-model=sg13_hv_pmos
+model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 540 4270 0 1 {name=l169 sig_type=std_logic lab=gate_p}
-C {lab_pin.sym} 500 4240 0 0 {name=l170 sig_type=std_logic lab=en}
-C {lab_pin.sym} 540 4210 0 1 {name=l171 sig_type=std_logic lab=avdd}
-C {lab_pin.sym} 540 4240 0 1 {name=l172 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 540 4210 0 1 {name=l221 sig_type=std_logic lab=gate_p}
+C {lab_pin.sym} 500 4240 0 0 {name=l222 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 540 4270 0 1 {name=l223 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 540 4240 0 1 {name=l224 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 780 4240 0 0 {name=MC9
-l=0.45u
-w=1u
+l=0.6u
+w=1.5u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -657,18 +688,18 @@ C {lab_pin.sym} 800 4210 0 1 {name=l173 sig_type=std_logic lab=replica_gate_n}
 C {lab_pin.sym} 760 4240 0 0 {name=l174 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 800 4270 0 1 {name=l175 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 800 4240 0 1 {name=l176 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1040 4240 0 0 {name=MC10
-l=0.4u
-w=1u
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 4240 0 0 {name=MC10
+l=0.6u
+w=1.5u
 ng=1
 m=1
-model=sg13_hv_pmos
+model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1060 4270 0 1 {name=l177 sig_type=std_logic lab=replica_gate_p}
-C {lab_pin.sym} 1020 4240 0 0 {name=l178 sig_type=std_logic lab=en}
-C {lab_pin.sym} 1060 4210 0 1 {name=l179 sig_type=std_logic lab=avdd}
-C {lab_pin.sym} 1060 4240 0 1 {name=l180 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 1060 4210 0 1 {name=l225 sig_type=std_logic lab=replica_gate_p}
+C {lab_pin.sym} 1020 4240 0 0 {name=l226 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 1060 4270 0 1 {name=l227 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1060 4240 0 1 {name=l228 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 0 4590 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 0 4560 0 0 {name=l181 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 0 4620 0 0 {name=l182 sig_type=std_logic lab=vss}
