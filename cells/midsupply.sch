@@ -37,9 +37,9 @@ T {vcm follower} -60 1450 0 0 0.4 0.4 {}
 T {30 uA source, 3 units} -40 1632 0 0 0.2 0.2 {}
 T {own well, sinks the
 subtracter leg and kicks} 220 1632 0 0 0.2 0.2 {}
-T {10 pF of the quiet vcm} 480 1632 0 0 0.2 0.2 {}
-T {10 pF to avdd, so vcm
-follows avdd/2 at speed} 740 1632 0 0 0.2 0.2 {}
+T {20 pF, quiet vcm; to vss
+alone, since vcm decays
+slowly in sleep} 480 1632 0 0 0.2 0.2 {}
 T {Replica loop amplifier} -60 1800 0 0 0.4 0.4 {}
 T {5 uA tail} -40 1982 0 0 0.2 0.2 {}
 T {NMOS pair for an output
@@ -75,6 +75,9 @@ T {one driver unit with
 the drain bias of MON} -40 3372 0 0 0.2 0.2 {}
 T {one unit, as MOP} 220 3372 0 0 0.2 0.2 {}
 T {0.5 pF} 480 3372 0 0 0.2 0.2 {}
+T {1.3 pF to avdd, holds
+replica_gate_p as vcm
+dips at wake} 740 3372 0 0 0.2 0.2 {}
 T {vcmx driver} -60 3540 0 0 0.4 0.4 {}
 T {6 units, 60 uA, pulls
 up after a negative kick} -40 3722 0 0 0.2 0.2 {}
@@ -280,11 +283,11 @@ C {lab_pin.sym} 280 1600 0 1 {name=l49 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 240 1570 0 0 {name=l50 sig_type=std_logic lab=drive}
 C {lab_pin.sym} 280 1540 0 1 {name=l51 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 280 1570 0 1 {name=l52 sig_type=std_logic lab=vcm}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 1570 0 0 {name=CDN
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 1570 0 0 {name=CD
 l=10u
 w=10u
 ng=1
-m=24
+m=48
 model=sg13_hv_nmos
 spiceprefix=X
 }
@@ -292,18 +295,6 @@ C {lab_pin.sym} 540 1540 0 1 {name=l203 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 500 1570 0 0 {name=l204 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 540 1600 0 1 {name=l205 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 540 1570 0 1 {name=l206 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 780 1570 0 0 {name=CDP
-l=10u
-w=10u
-ng=1
-m=24
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 800 1540 0 1 {name=l207 sig_type=std_logic lab=avdd}
-C {lab_pin.sym} 760 1570 0 0 {name=l208 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 800 1600 0 1 {name=l209 sig_type=std_logic lab=avdd}
-C {lab_pin.sym} 800 1570 0 1 {name=l210 sig_type=std_logic lab=avdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1920 0 0 {name=ML0
 l=1u
 w=4u
@@ -502,7 +493,7 @@ C {lab_pin.sym} 800 3050 0 1 {name=l113 sig_type=std_logic lab=replica_gate_p}
 C {lab_pin.sym} 760 3080 0 0 {name=l114 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 800 3110 0 1 {name=l115 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 800 3080 0 1 {name=l116 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1040 3080 0 0 {name=CGR
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 3080 0 0 {name=CGRN
 l=10u
 w=10u
 ng=1
@@ -547,6 +538,18 @@ spiceprefix=X
 }
 C {lab_pin.sym} 520 3280 0 0 {name=l129 sig_type=std_logic lab=replica}
 C {lab_pin.sym} 520 3340 0 0 {name=l130 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 780 3310 0 0 {name=CGRP
+l=10u
+w=10u
+ng=1
+m=3
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 800 3280 0 1 {name=l235 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 760 3310 0 0 {name=l236 sig_type=std_logic lab=replica_gate_p}
+C {lab_pin.sym} 800 3340 0 1 {name=l237 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 800 3310 0 1 {name=l238 sig_type=std_logic lab=avdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 3660 0 0 {name=MON
 l=1u
 w=40u
