@@ -17,8 +17,12 @@
 * Supplies and bench bias source
 * ----------------------------------------------------------------------------
 
-vavdd    avdd 0         {vdd}
-vbench   bench_vdd 0    {vdd}
+* A power-on ramp with the initial conditions at zero, as in the whole-macro
+* benches: an operating point of the powered-down cells leaves the floating
+* wells of the TIA input pairs half a volt under vss, a state that a chip
+* never reaches.
+vavdd    avdd 0         pwl(0 0 0.5u 0 1.5u {vdd})
+vbench   bench_vdd 0    pwl(0 0 0.5u 0 1.5u {vdd})
 
 * The reference branch runs from its own supply and the output device stays
 * on in power-down, as on the tester.
@@ -32,7 +36,7 @@ cbench   bench_gate bench_vdd   2p
 * ----------------------------------------------------------------------------
 
 ven      en_drive 0     pwl(0 0 {trise} 0 {trise+1n} {vdd} {tfall} {vdd} {tfall+1n} 0)
-venb     enb_drive 0    pwl(0 {vdd} {trise} {vdd} {trise+1n} 0 {tfall} 0 {tfall+1n} {vdd})
+venb     enb_drive 0    pwl(0 0 0.5u 0 1.5u {vdd} {trise} {vdd} {trise+1n} 0 {tfall} 0 {tfall+1n} {vdd})
 ren      en_drive en    1k
 renb     enb_drive enb  1k
 cen      en 0           2p
@@ -67,9 +71,10 @@ xload    avdd 0 vcm vcmx load1 load2 load3 en enb en enb
 .control
 set num_threads=1
 
-* every node voltage goes to the raw file for the junction check
+* every node voltage goes to the raw file for the junction check, from the
+* end of the supply ramp on
 save all
-tran 2n 20u
+tran 2n 20u 1.6u 20n uic
 write startup.raw
 
 let half = vdd/2
