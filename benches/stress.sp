@@ -15,6 +15,12 @@
 * Cx = 0 at vsense = -1, 5 pF at +1
 vctl     ctl 0   {vsense}
 
+* The fixture's speed settings step over the sub-nanosecond spikes at the
+* clock and enable edges and let floating stack nodes drift, so this bench
+* restores tight tolerances. Against trtol 1 they move no figure by more
+* than 3 mV (doc/verification.rst, section 3).
+.option reltol=1e-4 vntol=1e-6 abstol=1e-12 chgtol=1e-15
+
 * Every node is saved, from the end of the supply ramp on. The power-on
 * ramp itself is no edge of enable and is left out of the raw file.
 .control

@@ -201,7 +201,7 @@ The macro is specified for the conditions below.
      - The phase clock runs at the same rate
    * - Bias current into ibias
      - 10 uA
-     - From a source that stays on in sleep
+     - From a current source outside the macro (see below)
    * - Load on out
      - 5 pF
      -
@@ -211,6 +211,19 @@ The macro is specified for the conditions below.
    * - Pad capacitance on exc and sense
      - 2 pF each
      - As in the testbenches
+
+The 10 uA reference is not part of the macro. A series switch at ibias
+opens in sleep, so the source's output device then carries no current, but
+the source's own reference branch does. A chip must therefore power its
+reference down in sleep, and the sleep current of section 4.4 does not
+include that branch.
+
+The kit's process specification (sections 2.4 and 2.5) rates sg13_hv gates
+at 3.3 V at 27 C, for gate lengths of 0.6 um (NMOS) and 0.5 um (PMOS) or
+more. Every sg13_hv device of the macro is drawn at least that long, and no
+node leaves the rails by more than the device-voltage rows of section 4.8
+allow. Operation at 3.6 V, which the supply range above requires, is above
+that 3.3 V rating.
 
 Every figure of section 4 is judged at the three corners below, unless its
 table says otherwise. The transfer runs each process corner at 3.3 V and at
@@ -442,7 +455,9 @@ tt, and the same samples are rerun with 10 pF on sense.
 
 Active power is the mean power from avdd once out has settled, including the
 bias current. Sleep current is the mean avdd current in power-down from a
-transient, including the bias source that stays on.
+transient. The testbench's bias source stays on, but its output device
+carries nothing once the ibias switch opens, and its reference branch runs
+from a supply of its own, outside the macro (section 3).
 
 .. list-table:: Power and sleep current, run S6
    :header-rows: 1
