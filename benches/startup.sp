@@ -9,6 +9,10 @@
 .include $ROOT/spice/capwake_core.spice
 .include $ROOT/benches/plates.inc
 
+* Tight tolerances, as in the stress bench, so that the sub-nanosecond
+* spikes at the enable edges reach the junction figure.
+.option reltol=1e-4 vntol=1e-6 abstol=1e-12 chgtol=1e-15
+
 .csparam vdd={vdd}
 .csparam trise={trise}
 .csparam tfall={tfall}
