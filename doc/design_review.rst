@@ -256,3 +256,164 @@ shown on a run or in the design files.
      - The flow script does not use it and says so; the routed sequencer
        is not taken to the macro's layout, which holds only the core.
      - not covered by a row
+
+5. Review of the signed-off macro
+=================================
+
+The macro, signed off with its core drawn, was read at transistor level by
+reviewers of the circuits, the testbenches, the drawn core and the
+structure, and the plan for the modes and the drawn blocks was read again.
+Findings 21 to 37 came from that reading. A row marked open is taken up
+with the work named in its fix and has no row yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 21
+     - Every wake forward-biased the vcm-well diodes of the midsupply
+       (MDPA, MDPB): the gate_p nodes and their 6 pF were parked at avdd,
+       and the enable edge joined them to the diodes' p+ drains while the
+       well (vcm) was still near 0 V, 0.84 to 0.94 V for about 0.2 us, and
+       vcm overshot by 49 to 84 mV.
+     - serious
+     - MIDSUPPLY_FIX
+     - ``junction_startup`` and ``vcm_overshoot`` (bias and midsupply from
+       power-down and back, every corner); ``junction_macro`` (whole
+       macro, fast_hot)
+   * - 22
+     - Gate stress. The kit's process specification rates sg13_hv gates at
+       3.3 V at 27 C only for L of 0.6 um (NMOS) and 0.5 um (PMOS) or more,
+       while 122 rail-swing gates were drawn at 0.4 to 0.45 um and the
+       supply goes to 3.6 V. In a wake at fast_hot CB lifted gate7 of the
+       TIA output PMOS to 4.01 V.
+     - serious
+     - GATE_FIX
+     - ``device_vgs``, ``device_vgd``, ``device_vds`` and ``device_vgb``
+       (whole macro over a wake, running and sleep at fast_hot, at most
+       avdd + 0.1 V); ``tests/test_devices.py`` (every sg13_hv gate at its
+       rated length); the gate rating in the datasheet, section 3
+   * - 23
+     - MIM size. C2A and C2B of the subtracter and XCC, XCD and XCX of the
+       midsupply were larger than the 75 by 75 um of rule MIM.g, and the
+       macro held 157,400 um2 of MIM, 90% of what rule MIM.gR recommends
+       for a whole chip.
+     - serious
+     - MIM_FIX
+     - ``tests/test_devices.py`` (every MIM within 75 by 75 um, the macro
+       within 120,000 um2); the area table of the datasheet; DRC of the
+       drawn core. The other blocks are drawn later.
+   * - 24
+     - The whole-macro rows never ran at ss, 125 C, 3.6 V with wcs
+       passives, where the core alone misses its tia_gap and
+       core_sense_shift budgets.
+     - moderate
+     - Open: the crossed corners are closed, and the whole macro judged
+       at the slowest crossing, with the stopped-clock detector.
+     - open
+   * - 25
+     - The midsupply loops were judged with their loads as in phase 2 only.
+       In precharge the vcm buffer also drives sense through S7 and the
+       subtracter's reference leg: 59.1 to 61.0 degrees against the 66.4
+       to 67.8 reported.
+     - moderate
+     - The stability bench reads both midsupply loops with the plates,
+       the core and the subtracter held as in phase 1, phase 2 and
+       precharge, and prints the lowest margin.
+     - ``stability_midsupply``
+   * - 26
+     - The subtracter loop's operating point came from ngspice's transient
+       fallback, because the bench opened S5 to S7 and left sense without
+       a DC path.
+     - minor
+     - SUBTRACTER_LOOP_FIX
+     - ``stability_subtractor``
+   * - 27
+     - Antenna. The drawn core's en line (357 um of Metal4 to 0.8 um2 of
+       gate) gives a ratio of 208.8 against 200 in rule Ant.b at both
+       opamps' MC1 gates, and signoff checks no antennas.
+     - serious
+     - Open: antenna diodes and the kit's antenna deck on every drawn
+       block come with the drawing of every block.
+     - open
+   * - 28
+     - The core's floorplan. TIA2 sits 260 to 370 um from its Rf and Cf,
+       there are no guard rings, the supply tracks drop 10 to 13 mV, the
+       Rf bars have no dummies and sense runs unshielded.
+     - serious
+     - Open: the mirrored floorplan of the plan's layout section comes
+       with the drawing of every block.
+     - open
+   * - 29
+     - Cs is a MIM that spreads by 10% while the sensor's base does not,
+       so out at Cx = 2.5 pF sits about 110 mV below avdd/2 at slow_cold
+       and 87 mV above it at fast_hot. The baseline row runs at tt only.
+     - moderate
+     - The datasheet gives the untrimmed output at Cx = 2.5 pF at every
+       corner. The offset trim and the external reference come with the
+       two modes.
+     - datasheet, section 4.3; trimmed rows open
+   * - 30
+     - The datasheet said that the sleep figure includes the bias source
+       that stays on, but the source's output carries nothing once the
+       ibias switch opens, and its reference branch is outside the macro.
+     - minor
+     - The datasheet says so, and that a chip must power its reference
+       down in sleep.
+     - datasheet, sections 3 and 4.4
+   * - 31
+     - Every leaf schematic is a grid of devices joined by labels, with no
+       wire.
+     - moderate
+     - Open: the leaves are redrawn as schematics with the modes in them.
+     - open
+   * - 32
+     - A stopped or stuck clock while ready is high leaves ready high while
+       out drifts towards avdd/2.
+     - serious
+     - Open: a detector on avdd, retriggered by the phase clock, drops
+       ready through the sequencer.
+     - open
+   * - 33
+     - The trim hardware built from the project's own cells would add
+       about 450 MOS to today's 237 and raise the cost of every
+       whole-macro run in proportion.
+     - serious
+     - Open: static avdd-level trim bits with no shifter, NMOS-only bank
+       switches and no decoder, about 60 devices.
+     - open
+   * - 34
+     - The gain trim cannot hold 2% at 125 C with rppd alone (+2.05% at
+       125 C, -0.96% at -40 C).
+     - serious
+     - Open: Rf of rppd with about 7% of rhigh in series.
+     - open
+   * - 35
+     - A Cs bank of plus or minus 15% scales with the cap corner and covers
+       a sensor base of only -4% to +1%.
+     - serious
+     - Open: seven bits spanning 1.99 to 3.13 pF at typical.
+     - open
+   * - 36
+     - The MIM budget of 110,000 um2 left out the Miller capacitors and
+       the midsupply's loop and reference capacitors, and a MOS capacitor
+       whose gate sits 0.5 to 0.75 V above its body is hardly denser than
+       MIM.
+     - serious
+     - Every MIM is listed by name in the datasheet within 120,000 um2.
+       The subtracter's R1 and R2 are doubled at the same gain and pole,
+       which halves C2 and its taps, and MOS decoupling is used only
+       where its gate sits 1 V or more from its body at slow_cold.
+     - ``tests/test_devices.py``; the datasheet's area table
+   * - 37
+     - Trim codes or ext_ref changing while ready is high lose or double
+       one packet, a 69 mV step that takes about 14 us to recover.
+     - moderate
+     - Open: the codes change only in sleep, and ext_ref passes through
+       the sequencer, which re-runs START and SETTLE.
+     - open
