@@ -4,7 +4,8 @@
 * ----------------------------------------------------------------------------
 
 * wake at 2 us, START ends near 13 us, four microseconds of running, then wake
-* falls and the macro is left in sleep for three microseconds
+* falls and the macro is left in sleep for five microseconds, long enough for
+* floating wells to drift
 .param twake  = 2u
 .param tsleep = 17u
 
@@ -25,7 +26,7 @@ vctl     ctl 0   {vsense}
 * ramp itself is no edge of enable and is left out of the raw file.
 .control
 set num_threads=1
-tran 2n 20u 1.6u 20n uic
+tran 2n 22u 1.6u 20n uic
 write stress.raw
 .endc
 
