@@ -231,6 +231,17 @@ alter isense dc = 0
 * Subtracter running and in precharge, each at three output levels
 * ----------------------------------------------------------------------------
 
+* The core is held in phase 1 so that S5 gives the sense node a DC path. With
+* S5 to S7 open it floats, and the operating point falls back to a transient.
+alter vp1 dc = $&on
+alter vp1b dc = 0
+alter vp1d dc = $&on
+alter vp1db dc = 0
+alter vp2 dc = 0
+alter vp2b dc = $&on
+alter vp2d dc = 0
+alter vp2db dc = $&on
+
 alter vin2 acmag = 1
 foreach state 0 1
   let pre_level = $state*vdd

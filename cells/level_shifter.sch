@@ -27,8 +27,8 @@ C {ipin.sym} -300 180 0 0 {name=p4 lab=in}
 C {opin.sym} -300 220 0 0 {name=p5 lab=out}
 C {opin.sym} -300 260 0 0 {name=p6 lab=outb}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 290 0 0 {name=MPI
-l=0.4u
-w=2u
+l=0.5u
+w=2.5u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -39,8 +39,8 @@ C {lab_pin.sym} -20 290 0 0 {name=l2 sig_type=std_logic lab=in}
 C {lab_pin.sym} 20 260 0 1 {name=l3 sig_type=std_logic lab=dvdd}
 C {lab_pin.sym} 20 290 0 1 {name=l4 sig_type=std_logic lab=dvdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 260 290 0 0 {name=MNI
-l=0.45u
-w=1u
+l=0.6u
+w=1.3u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -51,8 +51,8 @@ C {lab_pin.sym} 240 290 0 0 {name=l6 sig_type=std_logic lab=in}
 C {lab_pin.sym} 280 320 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 280 290 0 1 {name=l8 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 520 0 0 {name=MN1
-l=0.45u
-w=4u
+l=0.6u
+w=6u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -63,8 +63,8 @@ C {lab_pin.sym} -20 520 0 0 {name=l10 sig_type=std_logic lab=in}
 C {lab_pin.sym} 20 550 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 520 0 1 {name=l12 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 260 520 0 0 {name=MN2
-l=0.45u
-w=4u
+l=0.6u
+w=6u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -99,8 +99,8 @@ C {lab_pin.sym} 760 520 0 0 {name=l22 sig_type=std_logic lab=xb}
 C {lab_pin.sym} 800 490 0 1 {name=l23 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 800 520 0 1 {name=l24 sig_type=std_logic lab=avdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 750 0 0 {name=MPA
-l=0.4u
-w=1u
+l=0.5u
+w=1.25u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -111,8 +111,8 @@ C {lab_pin.sym} -20 750 0 0 {name=l26 sig_type=std_logic lab=x}
 C {lab_pin.sym} 20 720 0 1 {name=l27 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 20 750 0 1 {name=l28 sig_type=std_logic lab=avdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 260 750 0 0 {name=MNA
-l=0.45u
-w=0.5u
+l=0.6u
+w=0.65u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -123,8 +123,8 @@ C {lab_pin.sym} 240 750 0 0 {name=l30 sig_type=std_logic lab=x}
 C {lab_pin.sym} 280 780 0 1 {name=l31 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 280 750 0 1 {name=l32 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 520 750 0 0 {name=MPO
-l=0.4u
-w=10u
+l=0.5u
+w=12.5u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -135,8 +135,8 @@ C {lab_pin.sym} 500 750 0 0 {name=l34 sig_type=std_logic lab=xi}
 C {lab_pin.sym} 540 720 0 1 {name=l35 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 540 750 0 1 {name=l36 sig_type=std_logic lab=avdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 780 750 0 0 {name=MNO
-l=0.45u
-w=4u
+l=0.6u
+w=5.4u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -147,8 +147,8 @@ C {lab_pin.sym} 760 750 0 0 {name=l38 sig_type=std_logic lab=xi}
 C {lab_pin.sym} 800 780 0 1 {name=l39 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 800 750 0 1 {name=l40 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1040 750 0 0 {name=MPB
-l=0.4u
-w=1u
+l=0.5u
+w=1.25u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -159,8 +159,8 @@ C {lab_pin.sym} 1020 750 0 0 {name=l42 sig_type=std_logic lab=xb}
 C {lab_pin.sym} 1060 720 0 1 {name=l43 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 1060 750 0 1 {name=l44 sig_type=std_logic lab=avdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1300 750 0 0 {name=MNB
-l=0.45u
-w=0.5u
+l=0.6u
+w=0.65u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -171,8 +171,8 @@ C {lab_pin.sym} 1280 750 0 0 {name=l46 sig_type=std_logic lab=xb}
 C {lab_pin.sym} 1320 780 0 1 {name=l47 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1320 750 0 1 {name=l48 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1560 750 0 0 {name=MPOB
-l=0.4u
-w=10u
+l=0.5u
+w=12.5u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -183,8 +183,8 @@ C {lab_pin.sym} 1540 750 0 0 {name=l50 sig_type=std_logic lab=xbi}
 C {lab_pin.sym} 1580 720 0 1 {name=l51 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 1580 750 0 1 {name=l52 sig_type=std_logic lab=avdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1820 750 0 0 {name=MNOB
-l=0.45u
-w=4u
+l=0.6u
+w=5.4u
 ng=1
 m=1
 model=sg13_hv_nmos

@@ -210,8 +210,8 @@ C {lab_pin.sym} 520 610 0 0 {name=l57 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 520 670 0 0 {name=l58 sig_type=std_logic lab=vss}
 T {96 fF} 480 702 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 780 640 0 0 {name=MPP1
-l=0.4u
-w=1u
+l=0.5u
+w=1.25u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -224,8 +224,8 @@ C {lab_pin.sym} 800 640 0 1 {name=l62 sig_type=std_logic lab=avdd}
 T {switch gates and wire,
 about 100 fF in 2 ns} 740 702 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1040 640 0 0 {name=MNP1
-l=0.45u
-w=0.5u
+l=0.6u
+w=0.65u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -236,8 +236,8 @@ C {lab_pin.sym} 1020 640 0 0 {name=l64 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 1060 670 0 1 {name=l65 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1060 640 0 1 {name=l66 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1300 640 0 0 {name=MPP1B
-l=0.4u
-w=1u
+l=0.5u
+w=1.25u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -248,8 +248,8 @@ C {lab_pin.sym} 1280 640 0 0 {name=l68 sig_type=std_logic lab=p1}
 C {lab_pin.sym} 1320 670 0 1 {name=l69 sig_type=std_logic lab=p1b}
 C {lab_pin.sym} 1320 640 0 1 {name=l70 sig_type=std_logic lab=avdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1560 640 0 0 {name=MNP1B
-l=0.45u
-w=0.5u
+l=0.6u
+w=0.65u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -345,8 +345,8 @@ C {lab_pin.sym} 760 870 0 0 {name=l98 sig_type=std_logic lab=e1}
 C {lab_pin.sym} 800 900 0 1 {name=l99 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 800 870 0 1 {name=l100 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1040 870 0 0 {name=MPP1D
-l=0.4u
-w=1u
+l=0.5u
+w=1.25u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -357,8 +357,8 @@ C {lab_pin.sym} 1020 870 0 0 {name=l102 sig_type=std_logic lab=p1db}
 C {lab_pin.sym} 1060 900 0 1 {name=l103 sig_type=std_logic lab=p1d}
 C {lab_pin.sym} 1060 870 0 1 {name=l104 sig_type=std_logic lab=avdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1300 870 0 0 {name=MNP1D
-l=0.45u
-w=0.5u
+l=0.6u
+w=0.65u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -505,8 +505,8 @@ C {lab_pin.sym} 520 1300 0 0 {name=l149 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 520 1360 0 0 {name=l150 sig_type=std_logic lab=vss}
 T {96 fF} 480 1392 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 780 1330 0 0 {name=MPP2
-l=0.4u
-w=1u
+l=0.5u
+w=1.25u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -519,8 +519,8 @@ C {lab_pin.sym} 800 1330 0 1 {name=l154 sig_type=std_logic lab=avdd}
 T {switch gates and wire,
 about 100 fF in 2 ns} 740 1392 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1040 1330 0 0 {name=MNP2
-l=0.45u
-w=0.5u
+l=0.6u
+w=0.65u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -531,8 +531,8 @@ C {lab_pin.sym} 1020 1330 0 0 {name=l156 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 1060 1360 0 1 {name=l157 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1060 1330 0 1 {name=l158 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1300 1330 0 0 {name=MPP2B
-l=0.4u
-w=1u
+l=0.5u
+w=1.25u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -543,8 +543,8 @@ C {lab_pin.sym} 1280 1330 0 0 {name=l160 sig_type=std_logic lab=p2}
 C {lab_pin.sym} 1320 1360 0 1 {name=l161 sig_type=std_logic lab=p2b}
 C {lab_pin.sym} 1320 1330 0 1 {name=l162 sig_type=std_logic lab=avdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1560 1330 0 0 {name=MNP2B
-l=0.45u
-w=0.5u
+l=0.6u
+w=0.65u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -689,8 +689,8 @@ C {lab_pin.sym} 1800 1560 0 0 {name=l206 sig_type=std_logic lab=e2}
 C {lab_pin.sym} 1840 1590 0 1 {name=l207 sig_type=std_logic lab=p2db}
 C {lab_pin.sym} 1840 1560 0 1 {name=l208 sig_type=std_logic lab=avdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2080 1560 0 0 {name=MPP2D
-l=0.4u
-w=1u
+l=0.5u
+w=1.25u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -701,8 +701,8 @@ C {lab_pin.sym} 2060 1560 0 0 {name=l210 sig_type=std_logic lab=p2db}
 C {lab_pin.sym} 2100 1590 0 1 {name=l211 sig_type=std_logic lab=p2d}
 C {lab_pin.sym} 2100 1560 0 1 {name=l212 sig_type=std_logic lab=avdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2340 1560 0 0 {name=MNP2D
-l=0.45u
-w=0.5u
+l=0.6u
+w=0.65u
 ng=1
 m=1
 model=sg13_hv_nmos

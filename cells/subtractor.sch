@@ -12,7 +12,7 @@ T {10 uA diode, unit
 of every mirror} -40 352 0 0 0.2 0.2 {}
 T {20 uA tail} 220 352 0 0 0.2 0.2 {}
 T {60 uA, enough for
-200 kOhm and 5 pF} 480 352 0 0 0.2 0.2 {}
+400 kOhm and 5 pF} 480 352 0 0 0.2 0.2 {}
 T {Input pair and mirror load} -60 400 0 0 0.4 0.4 {}
 T {W/L = 80 keeps Vsg low
 with inputs at vcm + 0.4 V} -40 582 0 0 0.2 0.2 {}
@@ -28,26 +28,26 @@ zero above crossover} 220 812 0 0 0.2 0.2 {}
 T {2.4 pF, 65 degrees or
 more with 5 pF} 480 812 0 0 0.2 0.2 {}
 T {Power-down clamps} -60 860 0 0 0.4 0.4 {}
-T {minimum, ties the mirror
+T {rated L, ties the mirror
 gate line to avdd} -40 1042 0 0 0.2 0.2 {}
-T {minimum} 220 1042 0 0 0.2 0.2 {}
-T {minimum} 480 1042 0 0 0.2 0.2 {}
+T {rated L} 220 1042 0 0 0.2 0.2 {}
+T {rated L} 480 1042 0 0 0.2 0.2 {}
 T {Gain network, R2/R1 = 0.5} -60 1100 0 0 0.4 0.4 {}
-T {200 kOhm unit,
+T {400 kOhm unit,
 R1 is two in series} -40 1282 0 0 0.2 0.2 {}
 T {R2, one unit} 480 1282 0 0 0.2 0.2 {}
-T {16 pF, 50 kHz pole
+T {8 pF, 50 kHz pole
 with R2} 740 1282 0 0 0.2 0.2 {}
 T {matches C2A, returned to vss
 so that kicks on vcm reach out
 through the 75 kHz pole} 740 1442 0 0 0.2 0.2 {}
-T {2 pF on the R1 tap,
+T {1 pF on the R1 tap,
 an 800 kHz pole that
 keeps the TIA edges
 from out} 1000 1282 0 0 0.2 0.2 {}
 T {matches CMA} 1000 1442 0 0 0.2 0.2 {}
 T {Precharge switches across C2} -60 1490 0 0 0.4 0.4 {}
-T {minimum, 16 pF clears
+T {rated L, 8 pF clears
 in well under 10 us} -40 1672 0 0 0.2 0.2 {}
 T {Wire loads} -60 1720 0 0 0.4 0.4 {}
 C {iopin.sym} -300 60 0 0 {name=p1 lab=avdd}
@@ -178,7 +178,7 @@ spiceprefix=X
 C {lab_pin.sym} 520 720 0 0 {name=l35 sig_type=std_logic lab=comp}
 C {lab_pin.sym} 520 780 0 0 {name=l36 sig_type=std_logic lab=out}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 980 0 0 {name=MC1
-l=0.4u
+l=0.5u
 w=1u
 ng=1
 m=1
@@ -190,7 +190,7 @@ C {lab_pin.sym} -20 980 0 0 {name=l38 sig_type=std_logic lab=en}
 C {lab_pin.sym} 20 950 0 1 {name=l39 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 20 980 0 1 {name=l40 sig_type=std_logic lab=avdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 260 980 0 0 {name=MC2
-l=0.45u
+l=0.6u
 w=1u
 ng=1
 m=1
@@ -202,7 +202,7 @@ C {lab_pin.sym} 240 980 0 0 {name=l42 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 280 1010 0 1 {name=l43 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 280 980 0 1 {name=l44 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 980 0 0 {name=MC3
-l=0.45u
+l=0.6u
 w=1u
 ng=1
 m=1
@@ -215,7 +215,7 @@ C {lab_pin.sym} 540 1010 0 1 {name=l47 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 540 980 0 1 {name=l48 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 0 1220 0 0 {name=R1A
 w=1u
-l=773.6u
+l=1547.2u
 model=rppd
 body=vss
 spiceprefix=X
@@ -226,7 +226,7 @@ C {lab_pin.sym} 0 1190 0 0 {name=l49 sig_type=std_logic lab=in1}
 C {lab_pin.sym} 0 1250 0 0 {name=l50 sig_type=std_logic lab=in1_mid}
 C {sg13g2_pr/rppd.sym} 260 1220 0 0 {name=R1B
 w=1u
-l=773.6u
+l=1547.2u
 model=rppd
 body=vss
 spiceprefix=X
@@ -237,7 +237,7 @@ C {lab_pin.sym} 260 1190 0 0 {name=l51 sig_type=std_logic lab=in1_mid}
 C {lab_pin.sym} 260 1250 0 0 {name=l52 sig_type=std_logic lab=sum_n}
 C {sg13g2_pr/rppd.sym} 520 1220 0 0 {name=R2A
 w=1u
-l=773.6u
+l=1547.2u
 model=rppd
 body=vss
 spiceprefix=X
@@ -248,8 +248,8 @@ C {lab_pin.sym} 520 1190 0 0 {name=l53 sig_type=std_logic lab=sum_n}
 C {lab_pin.sym} 520 1250 0 0 {name=l54 sig_type=std_logic lab=out}
 C {sg13g2_pr/cap_cmim.sym} 780 1220 0 0 {name=C2A
 model=cap_cmim
-w=103.3u
-l=103.3u
+w=73u
+l=73u
 m=1
 spiceprefix=X
 }
@@ -257,7 +257,7 @@ C {lab_pin.sym} 780 1190 0 0 {name=l55 sig_type=std_logic lab=sum_n}
 C {lab_pin.sym} 780 1250 0 0 {name=l56 sig_type=std_logic lab=out}
 C {sg13g2_pr/rppd.sym} 0 1380 0 0 {name=R1C
 w=1u
-l=773.6u
+l=1547.2u
 model=rppd
 body=vss
 spiceprefix=X
@@ -268,7 +268,7 @@ C {lab_pin.sym} 0 1350 0 0 {name=l57 sig_type=std_logic lab=in2}
 C {lab_pin.sym} 0 1410 0 0 {name=l58 sig_type=std_logic lab=in2_mid}
 C {sg13g2_pr/rppd.sym} 260 1380 0 0 {name=R1D
 w=1u
-l=773.6u
+l=1547.2u
 model=rppd
 body=vss
 spiceprefix=X
@@ -279,7 +279,7 @@ C {lab_pin.sym} 260 1350 0 0 {name=l59 sig_type=std_logic lab=in2_mid}
 C {lab_pin.sym} 260 1410 0 0 {name=l60 sig_type=std_logic lab=sum_p}
 C {sg13g2_pr/rppd.sym} 520 1380 0 0 {name=R2B
 w=1u
-l=773.6u
+l=1547.2u
 model=rppd
 body=vss
 spiceprefix=X
@@ -290,8 +290,8 @@ C {lab_pin.sym} 520 1350 0 0 {name=l61 sig_type=std_logic lab=sum_p}
 C {lab_pin.sym} 520 1410 0 0 {name=l62 sig_type=std_logic lab=vcm}
 C {sg13g2_pr/cap_cmim.sym} 780 1380 0 0 {name=C2B
 model=cap_cmim
-w=103.3u
-l=103.3u
+w=73u
+l=73u
 m=1
 spiceprefix=X
 }
@@ -299,8 +299,8 @@ C {lab_pin.sym} 780 1350 0 0 {name=l63 sig_type=std_logic lab=sum_p}
 C {lab_pin.sym} 780 1410 0 0 {name=l64 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1040 1220 0 0 {name=CMA
 model=cap_cmim
-w=36.5u
-l=36.5u
+w=25.8u
+l=25.8u
 m=1
 spiceprefix=X
 }
@@ -308,15 +308,15 @@ C {lab_pin.sym} 1040 1190 0 0 {name=l95 sig_type=std_logic lab=in1_mid}
 C {lab_pin.sym} 1040 1250 0 0 {name=l96 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1040 1380 0 0 {name=CMB
 model=cap_cmim
-w=36.5u
-l=36.5u
+w=25.8u
+l=25.8u
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 1040 1350 0 0 {name=l97 sig_type=std_logic lab=in2_mid}
 C {lab_pin.sym} 1040 1410 0 0 {name=l98 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1610 0 0 {name=MPN1
-l=0.45u
+l=0.6u
 w=1u
 ng=1
 m=1
@@ -328,7 +328,7 @@ C {lab_pin.sym} -20 1610 0 0 {name=l66 sig_type=std_logic lab=pre}
 C {lab_pin.sym} 20 1640 0 1 {name=l67 sig_type=std_logic lab=out}
 C {lab_pin.sym} 20 1610 0 1 {name=l68 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 260 1610 0 0 {name=MPP1
-l=0.4u
+l=0.5u
 w=1u
 ng=1
 m=1
@@ -340,7 +340,7 @@ C {lab_pin.sym} 240 1610 0 0 {name=l70 sig_type=std_logic lab=preb}
 C {lab_pin.sym} 280 1580 0 1 {name=l71 sig_type=std_logic lab=sum_n}
 C {lab_pin.sym} 280 1610 0 1 {name=l72 sig_type=std_logic lab=avdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 1610 0 0 {name=MPN2
-l=0.45u
+l=0.6u
 w=1u
 ng=1
 m=1
@@ -352,7 +352,7 @@ C {lab_pin.sym} 500 1610 0 0 {name=l74 sig_type=std_logic lab=pre}
 C {lab_pin.sym} 540 1640 0 1 {name=l75 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 540 1610 0 1 {name=l76 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 780 1610 0 0 {name=MPP2
-l=0.4u
+l=0.5u
 w=1u
 ng=1
 m=1
