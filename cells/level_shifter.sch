@@ -10,15 +10,35 @@ level_shifter.sch    1.2 V logic to avdd level shifter
 T {Input inverter on dvdd} -60 170 0 0 0.4 0.4 {}
 T {wide, about 0.3 V of
 overdrive at 1.08 V} -40 352 0 0 0.2 0.2 {}
+T {narrow, a slower inb edge
+keeps x above vss} 220 352 0 0 0.2 0.2 {}
 T {Cross-coupled stage} -60 400 0 0 0.4 0.4 {}
 T {must beat MP1 at 1.08 V,
 ss, -40 C} -40 582 0 0 0.2 0.2 {}
-T {long L keeps the
-pull-up weak} 480 582 0 0 0.2 0.2 {}
+T {narrow and long, a weak
+pull-up with little gate charge} 480 582 0 0 0.2 0.2 {}
 T {Output buffers} -60 630 0 0 0.4 0.4 {}
 T {small load on x, xb} -40 812 0 0 0.2 0.2 {}
 T {2.5 pF of en lines
 in a few ns} 480 812 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1040 520 0 0 {name=CX
+model=cap_cmim
+w=3.6u
+l=3.6u
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 1040 490 0 0 {name=l65 sig_type=std_logic lab=x}
+C {lab_pin.sym} 1040 550 0 0 {name=l66 sig_type=std_logic lab=vss}
+T {hold x and xb within the
+rails at the input edges} 1000 582 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1300 520 0 0 {name=CXB
+model=cap_cmim
+w=5.5u
+l=5.5u
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 1300 490 0 0 {name=l67 sig_type=std_logic lab=xb}
+C {lab_pin.sym} 1300 550 0 0 {name=l68 sig_type=std_logic lab=vss}
 T {Wire loads} -60 860 0 0 0.4 0.4 {}
 C {iopin.sym} -300 60 0 0 {name=p1 lab=dvdd}
 C {iopin.sym} -300 100 0 0 {name=p2 lab=avdd}
@@ -40,7 +60,7 @@ C {lab_pin.sym} 20 260 0 1 {name=l3 sig_type=std_logic lab=dvdd}
 C {lab_pin.sym} 20 290 0 1 {name=l4 sig_type=std_logic lab=dvdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 260 290 0 0 {name=MNI
 l=0.6u
-w=1.3u
+w=0.65u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -52,7 +72,7 @@ C {lab_pin.sym} 280 320 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 280 290 0 1 {name=l8 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 520 0 0 {name=MN1
 l=0.6u
-w=6u
+w=5u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -64,7 +84,7 @@ C {lab_pin.sym} 20 550 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 520 0 1 {name=l12 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 260 520 0 0 {name=MN2
 l=0.6u
-w=6u
+w=5u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -75,8 +95,8 @@ C {lab_pin.sym} 240 520 0 0 {name=l14 sig_type=std_logic lab=inb}
 C {lab_pin.sym} 280 550 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 280 520 0 1 {name=l16 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 520 520 0 0 {name=MP1
-l=1.5u
-w=0.5u
+l=1u
+w=0.4u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -87,8 +107,8 @@ C {lab_pin.sym} 500 520 0 0 {name=l18 sig_type=std_logic lab=x}
 C {lab_pin.sym} 540 490 0 1 {name=l19 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 540 520 0 1 {name=l20 sig_type=std_logic lab=avdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 780 520 0 0 {name=MP2
-l=1.5u
-w=0.5u
+l=1u
+w=0.4u
 ng=1
 m=1
 model=sg13_hv_pmos

@@ -172,6 +172,16 @@ C {lab_pin.sym} 1840 380 0 1 {name=l45 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 1800 410 0 0 {name=l46 sig_type=std_logic lab=p2}
 C {lab_pin.sym} 1840 440 0 1 {name=l47 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1840 410 0 1 {name=l48 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2080 410 0 0 {name=CC1
+model=cap_cmim
+w=6.5u
+l=6.5u
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 2080 380 0 0 {name=l233 sig_type=std_logic lab=c1}
+C {lab_pin.sym} 2080 440 0 0 {name=l234 sig_type=std_logic lab=vss}
+T {holds c1 within the
+rails at clock edges} 2040 472 0 0 0.2 0.2 {}
 T {Phase 1 delays and drivers, p1 follows x1, e1 follows p1} -60 520 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 640 0 0 {name=MPD1
 l=2u
@@ -322,26 +332,26 @@ C {lab_pin.sym} 280 900 0 1 {name=l91 sig_type=std_logic lab=p1db}
 C {lab_pin.sym} 280 870 0 1 {name=l92 sig_type=std_logic lab=avdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 870 0 0 {name=MNG1A
 l=1u
-w=1u
+w=0.6u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 540 840 0 1 {name=l93 sig_type=std_logic lab=p1db}
-C {lab_pin.sym} 500 870 0 0 {name=l94 sig_type=std_logic lab=x1}
+C {lab_pin.sym} 500 870 0 0 {name=l94 sig_type=std_logic lab=e1}
 C {lab_pin.sym} 540 900 0 1 {name=l95 sig_type=std_logic lab=g1_s}
 C {lab_pin.sym} 540 870 0 1 {name=l96 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 780 870 0 0 {name=MNG1B
 l=1u
-w=1u
+w=0.6u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 800 840 0 1 {name=l97 sig_type=std_logic lab=g1_s}
-C {lab_pin.sym} 760 870 0 0 {name=l98 sig_type=std_logic lab=e1}
+C {lab_pin.sym} 760 870 0 0 {name=l98 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 800 900 0 1 {name=l99 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 800 870 0 1 {name=l100 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1040 870 0 0 {name=MPP1D
@@ -368,6 +378,8 @@ C {lab_pin.sym} 1320 840 0 1 {name=l105 sig_type=std_logic lab=p1d}
 C {lab_pin.sym} 1280 870 0 0 {name=l106 sig_type=std_logic lab=p1db}
 C {lab_pin.sym} 1320 900 0 1 {name=l107 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1320 870 0 1 {name=l108 sig_type=std_logic lab=vss}
+T {slow e1 on top keeps
+the stack node quiet} 480 932 0 0 0.2 0.2 {}
 T {Phase 2 request, x2 = run.!clk.!p1, sized as phase 1} -60 980 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1100 0 0 {name=MPC2A
 l=1u
@@ -467,6 +479,14 @@ C {lab_pin.sym} 1840 1070 0 1 {name=l137 sig_type=std_logic lab=x2}
 C {lab_pin.sym} 1800 1100 0 0 {name=l138 sig_type=std_logic lab=p1}
 C {lab_pin.sym} 1840 1130 0 1 {name=l139 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1840 1100 0 1 {name=l140 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2080 1100 0 0 {name=CC2
+model=cap_cmim
+w=6.5u
+l=6.5u
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 2080 1070 0 0 {name=l235 sig_type=std_logic lab=c2}
+C {lab_pin.sym} 2080 1130 0 0 {name=l236 sig_type=std_logic lab=vss}
 T {Phase 2 delays and drivers, sized as phase 1} -60 1210 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1330 0 0 {name=MPD2
 l=2u
@@ -617,27 +637,27 @@ C {lab_pin.sym} 280 1590 0 1 {name=l183 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 280 1560 0 1 {name=l184 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 1560 0 0 {name=MNG2C
 l=1u
-w=1u
+w=0.6u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 540 1530 0 1 {name=l185 sig_type=std_logic lab=p2db}
-C {lab_pin.sym} 500 1560 0 0 {name=l186 sig_type=std_logic lab=x2}
+C {lab_pin.sym} 500 1560 0 0 {name=l186 sig_type=std_logic lab=e2}
 C {lab_pin.sym} 540 1590 0 1 {name=l187 sig_type=std_logic lab=g2_c}
 C {lab_pin.sym} 540 1560 0 1 {name=l188 sig_type=std_logic lab=vss}
 T {clocked term} 480 1622 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 780 1560 0 0 {name=MNG2D
 l=1u
-w=1u
+w=0.6u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 800 1530 0 1 {name=l189 sig_type=std_logic lab=g2_c}
-C {lab_pin.sym} 760 1560 0 0 {name=l190 sig_type=std_logic lab=e2}
+C {lab_pin.sym} 760 1560 0 0 {name=l190 sig_type=std_logic lab=x2}
 C {lab_pin.sym} 800 1590 0 1 {name=l191 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 800 1560 0 1 {name=l192 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1040 1560 0 0 {name=MPG2A
@@ -712,6 +732,32 @@ C {lab_pin.sym} 2360 1530 0 1 {name=l213 sig_type=std_logic lab=p2d}
 C {lab_pin.sym} 2320 1560 0 0 {name=l214 sig_type=std_logic lab=p2db}
 C {lab_pin.sym} 2360 1590 0 1 {name=l215 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2360 1560 0 1 {name=l216 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2080 1560 0 0 {name=CG2
+model=cap_cmim
+w=3.6u
+l=3.6u
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 2080 1530 0 0 {name=l241 sig_type=std_logic lab=g2_a}
+C {lab_pin.sym} 2080 1590 0 0 {name=l242 sig_type=std_logic lab=vss}
+T {holds the stack node} 2040 1622 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2340 410 0 0 {name=CS1
+model=cap_cmim
+w=5.5u
+l=5.5u
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 2340 380 0 0 {name=l243 sig_type=std_logic lab=c1_s}
+C {lab_pin.sym} 2340 440 0 0 {name=l244 sig_type=std_logic lab=vss}
+T {holds the stack node} 2300 472 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2340 1100 0 0 {name=CS2
+model=cap_cmim
+w=5.5u
+l=5.5u
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 2340 1070 0 0 {name=l245 sig_type=std_logic lab=c2_s}
+C {lab_pin.sym} 2340 1130 0 0 {name=l246 sig_type=std_logic lab=vss}
 T {Wire loads} -60 1670 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cpara.sym} 0 1790 0 0 {name=CWP1 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 0 1760 0 0 {name=l217 sig_type=std_logic lab=p1}
