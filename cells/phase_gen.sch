@@ -619,7 +619,7 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 20 1530 0 1 {name=l177 sig_type=std_logic lab=p2db}
-C {lab_pin.sym} -20 1560 0 0 {name=l178 sig_type=std_logic lab=en}
+C {lab_pin.sym} -20 1560 0 0 {name=l178 sig_type=std_logic lab=pre}
 C {lab_pin.sym} 20 1590 0 1 {name=l179 sig_type=std_logic lab=g2_a}
 C {lab_pin.sym} 20 1560 0 1 {name=l180 sig_type=std_logic lab=vss}
 T {precharge term} -40 1622 0 0 0.2 0.2 {}
@@ -632,7 +632,7 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 280 1530 0 1 {name=l181 sig_type=std_logic lab=g2_a}
-C {lab_pin.sym} 240 1560 0 0 {name=l182 sig_type=std_logic lab=pre}
+C {lab_pin.sym} 240 1560 0 0 {name=l182 sig_type=std_logic lab=en}
 C {lab_pin.sym} 280 1590 0 1 {name=l183 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 280 1560 0 1 {name=l184 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 1560 0 0 {name=MNG2C
