@@ -23,8 +23,8 @@ T {2.5 pF of en lines
 in a few ns} 480 812 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1040 520 0 0 {name=CX
 model=cap_cmim
-w=3.6u
-l=3.6u
+w=3u
+l=3u
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 1040 490 0 0 {name=l65 sig_type=std_logic lab=x}
@@ -33,8 +33,8 @@ T {hold x and xb within the
 rails at the input edges} 1000 582 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1300 520 0 0 {name=CXB
 model=cap_cmim
-w=5.5u
-l=5.5u
+w=5u
+l=5u
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 1300 490 0 0 {name=l67 sig_type=std_logic lab=xb}
@@ -96,7 +96,7 @@ C {lab_pin.sym} 280 550 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 280 520 0 1 {name=l16 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 520 520 0 0 {name=MP1
 l=1u
-w=0.4u
+w=0.3u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -108,7 +108,7 @@ C {lab_pin.sym} 540 490 0 1 {name=l19 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 540 520 0 1 {name=l20 sig_type=std_logic lab=avdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 780 520 0 0 {name=MP2
 l=1u
-w=0.4u
+w=0.3u
 ng=1
 m=1
 model=sg13_hv_pmos
