@@ -648,8 +648,8 @@ C {lab_pin.sym} 500 1560 0 0 {name=l186 sig_type=std_logic lab=e2}
 C {lab_pin.sym} 540 1590 0 1 {name=l187 sig_type=std_logic lab=g2_c}
 C {lab_pin.sym} 540 1560 0 1 {name=l188 sig_type=std_logic lab=vss}
 T {clocked term} 480 1622 0 0 0.2 0.2 {}
-T {wide, so that p2d falls
-as fast as p1d} 1000 1622 0 0 0.2 0.2 {}
+T {wider, p2db rises through
+it while the clock runs} 1260 1622 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 780 1560 0 0 {name=MNG2D
 l=1u
 w=0.6u
@@ -664,7 +664,7 @@ C {lab_pin.sym} 800 1590 0 1 {name=l191 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 800 1560 0 1 {name=l192 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1040 1560 0 0 {name=MPG2A
 l=1u
-w=3u
+w=1u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -676,7 +676,7 @@ C {lab_pin.sym} 1060 1590 0 1 {name=l195 sig_type=std_logic lab=g2_p}
 C {lab_pin.sym} 1060 1560 0 1 {name=l196 sig_type=std_logic lab=avdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1300 1560 0 0 {name=MPG2B
 l=1u
-w=3u
+w=2u
 ng=1
 m=1
 model=sg13_hv_pmos
