@@ -172,6 +172,16 @@ C {lab_pin.sym} 1840 380 0 1 {name=l45 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 1800 410 0 0 {name=l46 sig_type=std_logic lab=p2}
 C {lab_pin.sym} 1840 440 0 1 {name=l47 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1840 410 0 1 {name=l48 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2080 410 0 0 {name=CC1
+model=cap_cmim
+w=6.5u
+l=6.5u
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 2080 380 0 0 {name=l233 sig_type=std_logic lab=c1}
+C {lab_pin.sym} 2080 440 0 0 {name=l234 sig_type=std_logic lab=vss}
+T {holds c1 within the
+rails at clock edges} 2040 472 0 0 0.2 0.2 {}
 T {Phase 1 delays and drivers, p1 follows x1, e1 follows p1} -60 520 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 640 0 0 {name=MPD1
 l=2u
@@ -210,8 +220,8 @@ C {lab_pin.sym} 520 610 0 0 {name=l57 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 520 670 0 0 {name=l58 sig_type=std_logic lab=vss}
 T {96 fF} 480 702 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 780 640 0 0 {name=MPP1
-l=0.4u
-w=1u
+l=0.5u
+w=1.25u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -224,8 +234,8 @@ C {lab_pin.sym} 800 640 0 1 {name=l62 sig_type=std_logic lab=avdd}
 T {switch gates and wire,
 about 100 fF in 2 ns} 740 702 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1040 640 0 0 {name=MNP1
-l=0.45u
-w=0.5u
+l=0.6u
+w=0.65u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -236,8 +246,8 @@ C {lab_pin.sym} 1020 640 0 0 {name=l64 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 1060 670 0 1 {name=l65 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1060 640 0 1 {name=l66 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1300 640 0 0 {name=MPP1B
-l=0.4u
-w=1u
+l=0.5u
+w=1.25u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -248,8 +258,8 @@ C {lab_pin.sym} 1280 640 0 0 {name=l68 sig_type=std_logic lab=p1}
 C {lab_pin.sym} 1320 670 0 1 {name=l69 sig_type=std_logic lab=p1b}
 C {lab_pin.sym} 1320 640 0 1 {name=l70 sig_type=std_logic lab=avdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1560 640 0 0 {name=MNP1B
-l=0.45u
-w=0.5u
+l=0.6u
+w=0.65u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -322,31 +332,31 @@ C {lab_pin.sym} 280 900 0 1 {name=l91 sig_type=std_logic lab=p1db}
 C {lab_pin.sym} 280 870 0 1 {name=l92 sig_type=std_logic lab=avdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 870 0 0 {name=MNG1A
 l=1u
-w=1u
+w=0.6u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 540 840 0 1 {name=l93 sig_type=std_logic lab=p1db}
-C {lab_pin.sym} 500 870 0 0 {name=l94 sig_type=std_logic lab=x1}
+C {lab_pin.sym} 500 870 0 0 {name=l94 sig_type=std_logic lab=e1}
 C {lab_pin.sym} 540 900 0 1 {name=l95 sig_type=std_logic lab=g1_s}
 C {lab_pin.sym} 540 870 0 1 {name=l96 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 780 870 0 0 {name=MNG1B
 l=1u
-w=1u
+w=0.6u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 800 840 0 1 {name=l97 sig_type=std_logic lab=g1_s}
-C {lab_pin.sym} 760 870 0 0 {name=l98 sig_type=std_logic lab=e1}
+C {lab_pin.sym} 760 870 0 0 {name=l98 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 800 900 0 1 {name=l99 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 800 870 0 1 {name=l100 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1040 870 0 0 {name=MPP1D
-l=0.4u
-w=1u
+l=0.5u
+w=1.25u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -357,8 +367,8 @@ C {lab_pin.sym} 1020 870 0 0 {name=l102 sig_type=std_logic lab=p1db}
 C {lab_pin.sym} 1060 900 0 1 {name=l103 sig_type=std_logic lab=p1d}
 C {lab_pin.sym} 1060 870 0 1 {name=l104 sig_type=std_logic lab=avdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1300 870 0 0 {name=MNP1D
-l=0.45u
-w=0.5u
+l=0.6u
+w=0.65u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -368,6 +378,8 @@ C {lab_pin.sym} 1320 840 0 1 {name=l105 sig_type=std_logic lab=p1d}
 C {lab_pin.sym} 1280 870 0 0 {name=l106 sig_type=std_logic lab=p1db}
 C {lab_pin.sym} 1320 900 0 1 {name=l107 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1320 870 0 1 {name=l108 sig_type=std_logic lab=vss}
+T {slow e1 on top keeps
+the stack node quiet} 480 932 0 0 0.2 0.2 {}
 T {Phase 2 request, x2 = run.!clk.!p1, sized as phase 1} -60 980 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1100 0 0 {name=MPC2A
 l=1u
@@ -467,6 +479,14 @@ C {lab_pin.sym} 1840 1070 0 1 {name=l137 sig_type=std_logic lab=x2}
 C {lab_pin.sym} 1800 1100 0 0 {name=l138 sig_type=std_logic lab=p1}
 C {lab_pin.sym} 1840 1130 0 1 {name=l139 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1840 1100 0 1 {name=l140 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2080 1100 0 0 {name=CC2
+model=cap_cmim
+w=6.5u
+l=6.5u
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 2080 1070 0 0 {name=l235 sig_type=std_logic lab=c2}
+C {lab_pin.sym} 2080 1130 0 0 {name=l236 sig_type=std_logic lab=vss}
 T {Phase 2 delays and drivers, sized as phase 1} -60 1210 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1330 0 0 {name=MPD2
 l=2u
@@ -505,8 +525,8 @@ C {lab_pin.sym} 520 1300 0 0 {name=l149 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 520 1360 0 0 {name=l150 sig_type=std_logic lab=vss}
 T {96 fF} 480 1392 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 780 1330 0 0 {name=MPP2
-l=0.4u
-w=1u
+l=0.5u
+w=1.25u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -519,8 +539,8 @@ C {lab_pin.sym} 800 1330 0 1 {name=l154 sig_type=std_logic lab=avdd}
 T {switch gates and wire,
 about 100 fF in 2 ns} 740 1392 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1040 1330 0 0 {name=MNP2
-l=0.45u
-w=0.5u
+l=0.6u
+w=0.65u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -531,8 +551,8 @@ C {lab_pin.sym} 1020 1330 0 0 {name=l156 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 1060 1360 0 1 {name=l157 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1060 1330 0 1 {name=l158 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1300 1330 0 0 {name=MPP2B
-l=0.4u
-w=1u
+l=0.5u
+w=1.25u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -543,8 +563,8 @@ C {lab_pin.sym} 1280 1330 0 0 {name=l160 sig_type=std_logic lab=p2}
 C {lab_pin.sym} 1320 1360 0 1 {name=l161 sig_type=std_logic lab=p2b}
 C {lab_pin.sym} 1320 1330 0 1 {name=l162 sig_type=std_logic lab=avdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1560 1330 0 0 {name=MNP2B
-l=0.45u
-w=0.5u
+l=0.6u
+w=0.65u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -599,7 +619,7 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 20 1530 0 1 {name=l177 sig_type=std_logic lab=p2db}
-C {lab_pin.sym} -20 1560 0 0 {name=l178 sig_type=std_logic lab=en}
+C {lab_pin.sym} -20 1560 0 0 {name=l178 sig_type=std_logic lab=pre}
 C {lab_pin.sym} 20 1590 0 1 {name=l179 sig_type=std_logic lab=g2_a}
 C {lab_pin.sym} 20 1560 0 1 {name=l180 sig_type=std_logic lab=vss}
 T {precharge term} -40 1622 0 0 0.2 0.2 {}
@@ -612,32 +632,34 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 280 1530 0 1 {name=l181 sig_type=std_logic lab=g2_a}
-C {lab_pin.sym} 240 1560 0 0 {name=l182 sig_type=std_logic lab=pre}
+C {lab_pin.sym} 240 1560 0 0 {name=l182 sig_type=std_logic lab=en}
 C {lab_pin.sym} 280 1590 0 1 {name=l183 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 280 1560 0 1 {name=l184 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 1560 0 0 {name=MNG2C
 l=1u
-w=1u
+w=0.6u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 540 1530 0 1 {name=l185 sig_type=std_logic lab=p2db}
-C {lab_pin.sym} 500 1560 0 0 {name=l186 sig_type=std_logic lab=x2}
+C {lab_pin.sym} 500 1560 0 0 {name=l186 sig_type=std_logic lab=e2}
 C {lab_pin.sym} 540 1590 0 1 {name=l187 sig_type=std_logic lab=g2_c}
 C {lab_pin.sym} 540 1560 0 1 {name=l188 sig_type=std_logic lab=vss}
 T {clocked term} 480 1622 0 0 0.2 0.2 {}
+T {wider, p2db rises through
+it while the clock runs} 1260 1622 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 780 1560 0 0 {name=MNG2D
 l=1u
-w=1u
+w=0.6u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 800 1530 0 1 {name=l189 sig_type=std_logic lab=g2_c}
-C {lab_pin.sym} 760 1560 0 0 {name=l190 sig_type=std_logic lab=e2}
+C {lab_pin.sym} 760 1560 0 0 {name=l190 sig_type=std_logic lab=x2}
 C {lab_pin.sym} 800 1590 0 1 {name=l191 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 800 1560 0 1 {name=l192 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1040 1560 0 0 {name=MPG2A
@@ -654,7 +676,7 @@ C {lab_pin.sym} 1060 1590 0 1 {name=l195 sig_type=std_logic lab=g2_p}
 C {lab_pin.sym} 1060 1560 0 1 {name=l196 sig_type=std_logic lab=avdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1300 1560 0 0 {name=MPG2B
 l=1u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -689,8 +711,8 @@ C {lab_pin.sym} 1800 1560 0 0 {name=l206 sig_type=std_logic lab=e2}
 C {lab_pin.sym} 1840 1590 0 1 {name=l207 sig_type=std_logic lab=p2db}
 C {lab_pin.sym} 1840 1560 0 1 {name=l208 sig_type=std_logic lab=avdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2080 1560 0 0 {name=MPP2D
-l=0.4u
-w=1u
+l=0.5u
+w=1.25u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -701,8 +723,8 @@ C {lab_pin.sym} 2060 1560 0 0 {name=l210 sig_type=std_logic lab=p2db}
 C {lab_pin.sym} 2100 1590 0 1 {name=l211 sig_type=std_logic lab=p2d}
 C {lab_pin.sym} 2100 1560 0 1 {name=l212 sig_type=std_logic lab=avdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2340 1560 0 0 {name=MNP2D
-l=0.45u
-w=0.5u
+l=0.6u
+w=0.65u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -712,6 +734,32 @@ C {lab_pin.sym} 2360 1530 0 1 {name=l213 sig_type=std_logic lab=p2d}
 C {lab_pin.sym} 2320 1560 0 0 {name=l214 sig_type=std_logic lab=p2db}
 C {lab_pin.sym} 2360 1590 0 1 {name=l215 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2360 1560 0 1 {name=l216 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2080 1560 0 0 {name=CG2
+model=cap_cmim
+w=3.6u
+l=3.6u
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 2080 1530 0 0 {name=l241 sig_type=std_logic lab=g2_a}
+C {lab_pin.sym} 2080 1590 0 0 {name=l242 sig_type=std_logic lab=vss}
+T {holds the stack node} 2040 1622 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2340 410 0 0 {name=CS1
+model=cap_cmim
+w=5.5u
+l=5.5u
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 2340 380 0 0 {name=l243 sig_type=std_logic lab=c1_s}
+C {lab_pin.sym} 2340 440 0 0 {name=l244 sig_type=std_logic lab=vss}
+T {holds the stack node} 2300 472 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2340 1100 0 0 {name=CS2
+model=cap_cmim
+w=5.5u
+l=5.5u
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 2340 1070 0 0 {name=l245 sig_type=std_logic lab=c2_s}
+C {lab_pin.sym} 2340 1130 0 0 {name=l246 sig_type=std_logic lab=vss}
 T {Wire loads} -60 1670 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cpara.sym} 0 1790 0 0 {name=CWP1 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 0 1760 0 0 {name=l217 sig_type=std_logic lab=p1}
