@@ -35,11 +35,24 @@ slow_cold once M7 was driven by CB} 220 812 0 0 0.2 0.2 {}
 T {2.4 pF, GBW 25 MHz at tt and 17 MHz
 at ss, 125 C, 1,130 MHz pF with Cf} 480 812 0 0 0.2 0.2 {}
 T {Power-down clamps} -60 860 0 0 0.4 0.4 {}
-T {minimum, ties the mirror
-gate line to avdd} -40 1042 0 0 0.2 0.2 {}
-T {minimum} 220 1042 0 0 0.2 0.2 {}
-T {minimum} 480 1042 0 0 0.2 0.2 {}
-T {Wire loads} -60 1100 0 0 0.4 0.4 {}
+T {ties the mirror gate line
+to avdd; L of every clamp is
+the shortest rated for 3.6 V} -40 1042 0 0 0.2 0.2 {}
+T {mirror to vss} 220 1042 0 0 0.2 0.2 {}
+T {first to vss; twice MC4, so
+that M6 and M7 stop together
+as enable falls} 480 1042 0 0 0.2 0.2 {}
+T {gate7 to avdd; RB alone is
+too slow to stop M7 as enable
+falls, and out would run to avdd} 740 1042 0 0 0.2 0.2 {}
+T {diode: holds gate7 within a
+threshold of ibias as first rises
+at wake, where RB is too slow and
+CB lifted gate7 above avdd} 1000 1042 0 0 0.2 0.2 {}
+T {parks the pair's well in sleep;
+left floating, the falling inputs
+pull it below vss} 1260 1042 0 0 0.2 0.2 {}
+T {Wire loads} -60 1340 0 0 0.4 0.4 {}
 C {iopin.sym} -300 60 0 0 {name=p1 lab=avdd}
 C {iopin.sym} -300 100 0 0 {name=p2 lab=vss}
 C {ipin.sym} -300 140 0 0 {name=p3 lab=inp}
@@ -185,7 +198,7 @@ m=1
 C {lab_pin.sym} 1040 720 0 0 {name=l61 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 1040 780 0 0 {name=l62 sig_type=std_logic lab=gate7}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 980 0 0 {name=MC1
-l=0.4u
+l=0.5u
 w=1u
 ng=1
 m=1
@@ -197,7 +210,7 @@ C {lab_pin.sym} -20 980 0 0 {name=l38 sig_type=std_logic lab=en}
 C {lab_pin.sym} 20 950 0 1 {name=l39 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 20 980 0 1 {name=l40 sig_type=std_logic lab=avdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 260 980 0 0 {name=MC2
-l=0.45u
+l=0.6u
 w=1u
 ng=1
 m=1
@@ -209,8 +222,8 @@ C {lab_pin.sym} 240 980 0 0 {name=l42 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 280 1010 0 1 {name=l43 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 280 980 0 1 {name=l44 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 980 0 0 {name=MC3
-l=0.45u
-w=1u
+l=0.6u
+w=2u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -220,21 +233,57 @@ C {lab_pin.sym} 540 950 0 1 {name=l45 sig_type=std_logic lab=first}
 C {lab_pin.sym} 500 980 0 0 {name=l46 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 540 1010 0 1 {name=l47 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 540 980 0 1 {name=l48 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 0 1220 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 0 1190 0 0 {name=l49 sig_type=std_logic lab=out}
-C {lab_pin.sym} 0 1250 0 0 {name=l50 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 260 1220 0 0 {name=CW2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 260 1190 0 0 {name=l51 sig_type=std_logic lab=first}
-C {lab_pin.sym} 260 1250 0 0 {name=l52 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 520 1220 0 0 {name=CW3 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 520 1190 0 0 {name=l53 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 520 1250 0 0 {name=l54 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 780 1220 0 0 {name=CW4 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 780 1190 0 0 {name=l55 sig_type=std_logic lab=mirror}
-C {lab_pin.sym} 780 1250 0 0 {name=l56 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1040 1220 0 0 {name=CW5 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1040 1190 0 0 {name=l57 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 1040 1250 0 0 {name=l58 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1300 1220 0 0 {name=CW6 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1300 1190 0 0 {name=l63 sig_type=std_logic lab=gate7}
-C {lab_pin.sym} 1300 1250 0 0 {name=l64 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 780 980 0 0 {name=MC4
+l=0.5u
+w=1u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 800 1010 0 1 {name=l65 sig_type=std_logic lab=gate7}
+C {lab_pin.sym} 760 980 0 0 {name=l66 sig_type=std_logic lab=en}
+C {lab_pin.sym} 800 950 0 1 {name=l67 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 800 980 0 1 {name=l68 sig_type=std_logic lab=avdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1040 980 0 0 {name=MC5
+l=0.5u
+w=10u
+ng=2
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1060 1010 0 1 {name=l69 sig_type=std_logic lab=gate7}
+C {lab_pin.sym} 1020 980 0 0 {name=l70 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 1060 950 0 1 {name=l71 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 1060 980 0 1 {name=l72 sig_type=std_logic lab=avdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 980 0 0 {name=MC6
+l=0.6u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1320 950 0 1 {name=l73 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 1280 980 0 0 {name=l74 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 1320 1010 0 1 {name=l75 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1320 980 0 1 {name=l76 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 0 1460 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 0 1430 0 0 {name=l49 sig_type=std_logic lab=out}
+C {lab_pin.sym} 0 1490 0 0 {name=l50 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 260 1460 0 0 {name=CW2 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 260 1430 0 0 {name=l51 sig_type=std_logic lab=first}
+C {lab_pin.sym} 260 1490 0 0 {name=l52 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 520 1460 0 0 {name=CW3 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 520 1430 0 0 {name=l53 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 520 1490 0 0 {name=l54 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 780 1460 0 0 {name=CW4 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 780 1430 0 0 {name=l55 sig_type=std_logic lab=mirror}
+C {lab_pin.sym} 780 1490 0 0 {name=l56 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1040 1460 0 0 {name=CW5 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1040 1430 0 0 {name=l57 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 1040 1490 0 0 {name=l58 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1300 1460 0 0 {name=CW6 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1300 1430 0 0 {name=l63 sig_type=std_logic lab=gate7}
+C {lab_pin.sym} 1300 1490 0 0 {name=l64 sig_type=std_logic lab=vss}

@@ -119,10 +119,10 @@ proc tap {kind x1 x2 y} {
 # ----------------------------------------------------------------------------
 
 load cmos_switch -silent
-set options {l 0.45 viasrc 0 viadrn 0 viagate 0 botc 0}
-place sg13_hv_nmos mnda 0.0 0.0 w 2 {*}$options
-place sg13_hv_nmos mn   1.8 0.0 w 4 {*}$options
-place sg13_hv_nmos mndb 3.6 0.0 w 2 {*}$options
+set options {l 0.6 viasrc 0 viadrn 0 viagate 0 botc 0}
+place sg13_hv_nmos mnda 0.0 0.0 w 2.5 {*}$options
+place sg13_hv_nmos mn   1.8 0.0 w 5 {*}$options
+place sg13_hv_nmos mndb 3.6 0.0 w 2.5 {*}$options
 
 # a and b straps on Metal2, half-size dummies on their own sides
 set yn [expr {[lindex [at mnda D] 1] - 1.0}]
@@ -137,7 +137,7 @@ set yvss [expr {$yn - 0.9}]
 tap p -0.4 5.1 $yvss
 
 # gate channel: on, onb, on; the PMOS gates reach it from above
-set yon1 [expr {$yn + 5.3}]
+set yon1 [expr {$yn + 5.5}]
 set yonb [expr {$yon1 + 0.8}]
 set yon2 [expr {$yonb + 0.8}]
 foreach y [list $yon1 $yonb $yon2] { hwire m2 $y -0.6 5.4 }
@@ -146,11 +146,11 @@ vwire m1 -0.6 $yon1 $yon2
 via via1 -0.6 $yon1
 via via1 -0.6 $yon2
 
-set options {l 0.4 viasrc 0 viadrn 0 viagate 0 botc 0}
+set options {l 0.5 viasrc 0 viadrn 0 viagate 0 botc 0}
 set yp [expr {$yon2 + 0.6}]
-place sg13_hv_pmos mpda -0.4 $yp w 4 {*}$options
-place sg13_hv_pmos mp    1.6 $yp w 8 {*}$options
-place sg13_hv_pmos mpdb  3.6 $yp w 4 {*}$options
+place sg13_hv_pmos mpda -0.4 $yp w 5 {*}$options
+place sg13_hv_pmos mp    1.6 $yp w 10 {*}$options
+place sg13_hv_pmos mpdb  3.6 $yp w 5 {*}$options
 foreach dev {mpda mp mpdb} { flip $dev }
 foreach {dev y} [list mpda $yon2 mp $yonb mpdb $yon2] { gate_to $dev $y }
 
@@ -185,9 +185,9 @@ save cmos_switch
 # ----------------------------------------------------------------------------
 
 load plate_switch -silent
-set options {l 0.45 viasrc 0 viadrn 0 viagate 0 botc 0 conn_gates 1}
+set options {l 0.6 viasrc 0 viadrn 0 viagate 0 botc 0 conn_gates 1}
 place sg13_hv_nmos s3  0.0 0.0 w 1 nf 2 {*}$options
-place sg13_hv_nmos s3d 2.6 0.0 w 1 nf 1 {*}$options
+place sg13_hv_nmos s3d 2.8 0.0 w 1 nf 1 {*}$options
 lassign [at s3 D0] - yref
 drains s3 2 $yref
 foreach x [columns s3d 1] { via via1 $x $yref }
@@ -208,10 +208,10 @@ via via1 -0.6 $yc1
 via via1 -0.6 $yc3
 
 # S1 turned, its source up to the well tie
-set options {l 0.4 viasrc 0 viadrn 0 viagate 0 botc 0 conn_gates 1}
+set options {l 0.5 viasrc 0 viadrn 0 viagate 0 botc 0 conn_gates 1}
 set yp [expr {$yc3 + 0.6}]
 place sg13_hv_pmos s1  -0.6 $yp w 3 nf 2 {*}$options
-place sg13_hv_pmos s1d  1.9 $yp w 3 nf 1 {*}$options
+place sg13_hv_pmos s1d  2.1 $yp w 3 nf 1 {*}$options
 foreach dev {s1 s1d} { flip $dev }
 gate_to s1 $yc2
 gate_to s1d $yc3
@@ -248,7 +248,7 @@ set yd    0.9
 set xu    2.2
 set pitch 9.3               ;# mirror units 10/8 um with 0.6 um between them
 set options {viasrc 0 viadrn 0 viagate 0 botc 0}
-place sg13_hv_nmos mc2 0.0 [expr {$yd - 0.18}] w 1 l 0.45 {*}$options
+place sg13_hv_nmos mc2 0.0 [expr {$yd - 0.18}] w 1 l 0.6 {*}$options
 set units {md0 m3a m4a m4b m3b md1}
 for {set k 0} {$k < 6} {incr k} {
     place sg13_hv_nmos [lindex $units $k] [expr {$xu + $k*$pitch}] [expr {$yd - 0.18}] w 10 l 8 {*}$options
@@ -256,11 +256,12 @@ for {set k 0} {$k < 6} {incr k} {
 set xmc3 [expr {$xu + 6*$pitch + 0.8}]
 set xm6  [expr {$xmc3 + 2.2}]
 set xout [expr {$xm6 + 10.0}]
-place sg13_hv_nmos mc3 $xmc3 [expr {$yd - 0.18}] w 1 l 0.45 {*}$options
+place sg13_hv_nmos mc3 $xmc3 [expr {$yd - 0.18}] w 2 l 0.6 {*}$options
+place sg13_hv_nmos mc6 -4.0  [expr {$yd - 0.18}] w 1 l 0.6 {*}$options
 place sg13_hv_nmos m6  $xm6  [expr {$yd - 0.18}] w 8 l 1 nf 6 conn_gates 1 {*}$options
 tap p -0.4 [expr {$xm6 + 9.0}] $yvss
-hwire m1 $yvss -2.0 -0.4 0.36
-foreach {dev nf} {mc2 1 m3a 1 m4a 1 m4b 1 m3b 1 mc3 1 m6 6} { sources_to $dev $nf $yvss }
+hwire m1 $yvss -3.0 -0.4 0.36
+foreach {dev nf} {mc2 1 m3a 1 m4a 1 m4b 1 m3b 1 mc3 1 m6 6 mc6 1} { sources_to $dev $nf $yvss }
 foreach dev {md0 md1} { sources_to $dev 1 $yvss 1 }
 
 # mirror and first low in the row, out across M6
@@ -283,8 +284,8 @@ set yenb [expr {$ygm + 0.9}]
 foreach dev {m3a m4a m4b m3b} { gate_to $dev $ygm }
 tie_gate md0 left $ygm $yvss
 tie_gate md1 right $ygm $yvss
-foreach dev {mc2 mc3} { gate_to $dev $yenb }
-hwire m2 $yenb -1.0 [lindex [at mc3 G] 0]
+foreach dev {mc2 mc3 mc6} { gate_to $dev $yenb }
+hwire m2 $yenb [lindex [at mc6 G] 0] [lindex [at mc3 G] 0]
 
 # ----------------------------------------------------------------------------
 # opamp: input pair M1/M2 as ABBA over BAAB, 20 um fingers, dummies at the ends
@@ -351,14 +352,26 @@ foreach row {0 1} {
     via via2 $xinp $yg2($row)
 }
 hwire m2 $ygm $xmir [lindex [at m3b G] 0]
+
 via via2 $xmir $ygm
 via via2 $xmir $ymir
 vwire m3 $xmir $ymir $yd1(1)
 via via2 $xfirst $yfst
 vwire m3 $xfirst $yfst $yd2(1)
 
+# MC6 parks the tail well: its drain runs left of the row and over to the
+# tail trunk
+lassign [at mc6 D] xd6 yd6
+set ytrk [expr {$yenb + 1.0}]
+via via1 $xd6 $yd6
+hwire m2 $yd6 -5.0 $xd6
+vwire m2 -5.0 $yd6 $ytrk
+hwire m2 $ytrk -5.0 $xtail
+via via2 $xtail $ytrk
+vwire m3 $xtail $ytrk $ytail(0)
+
 # ----------------------------------------------------------------------------
-# opamp: PMOS row on avdd with MT, MB, the clamp MC1 and M7
+# opamp: PMOS row on avdd with MT, MB, M7 and the clamps MC1, MC4, MC5
 # ----------------------------------------------------------------------------
 
 set yavdd [expr {$ypair + 3.5}]   ;# well spacing from the tail well
@@ -366,11 +379,13 @@ set ybot  [expr {$yavdd + 0.9}]
 set options {l 1 viasrc 0 viadrn 0 viagate 0 botc 0 conn_gates 1}
 place sg13_hv_pmos mt  [expr {$x0 - 2.0}] [expr {$ybot - 0.62}] w 5 nf 4 {*}$options
 place sg13_hv_pmos mb  [expr {$x0 + 5.4}] [expr {$ybot - 0.62}] w 5 nf 1 {*}$options
-place sg13_hv_pmos mc1 [expr {$x0 + 9.2}] [expr {$ybot - 0.62}] w 1 nf 1 l 0.4 viasrc 0 viadrn 0 viagate 0 botc 0
+place sg13_hv_pmos mc1 [expr {$x0 + 9.2}] [expr {$ybot - 0.62}] w 1 nf 1 l 0.5 viasrc 0 viadrn 0 viagate 0 botc 0
+place sg13_hv_pmos mc5 1.0 [expr {$ybot - 0.62}] w 5 nf 2 l 0.5 viasrc 0 viadrn 0 viagate 0 botc 0 conn_gates 1
+place sg13_hv_pmos mc4 4.8 [expr {$ybot - 0.62}] w 1 nf 1 l 0.5 viasrc 0 viadrn 0 viagate 0 botc 0
 place sg13_hv_pmos m7  [expr {$x0 + 12.0}] [expr {$ybot - 0.62}] w 5 nf 12 {*}$options
-tap n [expr {$x0 - 2.0}] [expr {$x0 + 30.0}] $yavdd
-rect nwell [expr {$x0 - 2.7}] [expr {$yavdd - 0.8}] [expr {$x0 + 30.7}] [expr {$ybot + 5.8}]
-foreach {dev nf} {mt 4 mb 1 mc1 1 m7 12} { sources_to $dev $nf $yavdd }
+tap n 0.8 [expr {$x0 + 30.0}] $yavdd
+rect nwell 0.0 [expr {$yavdd - 0.8}] [expr {$x0 + 30.7}] [expr {$ybot + 5.8}]
+foreach {dev nf} {mt 4 mb 1 mc1 1 m7 12 mc4 1} { sources_to $dev $nf $yavdd }
 
 set yib  [expr {$ybot + 0.5}]
 set ytl  [expr {$ybot + 2.5}]
@@ -385,13 +400,30 @@ hwire m2 $ytl [lindex [columns m7 12] 0] $xout
 set xdb [lindex [columns mb 1] 0]
 hwire m2 $yib $xdb [lindex [columns mc1 1] 0]
 vwire m2 $xdb $yib $ygib
-foreach dev {mt mb} { gate_to $dev $ygib }
-gate_to mc1 $yen
-hwire m2 $yen  7.0 [lindex [at mc1 G] 0]
+foreach dev {mt mb mc5} { gate_to $dev $ygib }
+foreach dev {mc1 mc4} { gate_to $dev $yen }
+hwire m2 $yen [lindex [at mc4 G] 0] [lindex [at mc1 G] 0]
 
 # M7 has a gate line of its own, gate7, above en
 set yg7 [expr {$yen + 0.9}]
 gate_to m7 $yg7
+
+# MC5 is a diode from gate7 to ibias, and MC4 ties gate7 to avdd in sleep;
+# gate7 climbs to its line on Metal3 at xg7
+set ymc5 [expr {$ybot + 3.5}]
+drains mc5 2 $ymc5
+set xmc5 [columns mc5 2]
+hwire m2 $ymc5 [lindex $xmc5 0] [lindex $xmc5 2]
+vwire m2 [lindex $xmc5 0] $ymc5 $ygib
+lassign [at mc4 D] xd4 yg7_low
+via via1 [lindex $xmc5 1] $yg7_low
+via via1 $xd4 $yg7_low
+hwire m2 $yg7_low [lindex $xmc5 1] $xd4
+set xg7 4.1
+via via2 $xg7 $yg7_low
+vwire m3 $xg7 $yg7_low $yg7
+via via2 $xg7 $yg7
+hwire m2 $yg7 $xg7 [lindex [at m7 G] 0]
 
 via via2 $xtail $ytl
 vwire m3 $xtail $ytail(0) $ytl
@@ -444,7 +476,7 @@ hwire m1 $ytop_rb $xtop(1) $xtop(2) 0.3
 hwire m1 $ybot_rb $xtop(2) $xtop(3) 0.3
 
 # ibias end up to the extended ibias line, gate7 end up to the M7 gate line
-hwire m2 $ygib 8.0 $xtop(0)
+hwire m2 $ygib [lindex $xmc5 0] $xtop(0)
 hwire m2 $yg7 [lindex [at m7 G] 0] $xtop(3)
 foreach {k y} [list 0 $ygib 3 $yg7] {
     stack $xtop($k) $ytop_rb 1 3

@@ -37,15 +37,15 @@ xcs     sense ref       cap_cmim w=40.78u l=40.78u m=1
 * Plate switches
 * ----------------------------------------------------------------------------
 
-* S1: 6 um gives about 1 kOhm at slow_cold, 15 pF settles well inside p1d
-xs1     exc p1db avdd avdd     sg13_hv_pmos w=6u l=0.4u ng=2 m=1
+* S1: 6 um gives 1.1 kOhm at slow_cold, 15 pF settles well inside p1d
+xs1     exc p1db avdd avdd     sg13_hv_pmos w=6u l=0.5u ng=2 m=1
 * S1 dummy: half width on the exc side absorbs the channel charge
-xs1d    exc p1d exc avdd       sg13_hv_pmos w=3u l=0.4u ng=1 m=1
+xs1d    exc p1d exc avdd       sg13_hv_pmos w=3u l=0.5u ng=1 m=1
 xs2     exc vcmx p2d p2db avdd vss     cmos_switch
 
-* S3: 2 um gives about 0.6 kOhm at slow_cold
-xs3     ref p1d vss vss        sg13_hv_nmos w=2u l=0.45u ng=2 m=1
-xs3d    ref p1db ref vss       sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+* S3: 2 um gives 0.85 kOhm at slow_cold
+xs3     ref p1d vss vss        sg13_hv_nmos w=2u l=0.6u ng=2 m=1
+xs3d    ref p1db ref vss       sg13_hv_nmos w=1u l=0.6u ng=1 m=1
 xs4     ref vcmx p2d p2db avdd vss     cmos_switch
 
 * ----------------------------------------------------------------------------
