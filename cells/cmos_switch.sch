@@ -8,8 +8,8 @@ T {------------------------------------------------------------------------
 cmos_switch.sch    sg13_hv transmission gate with dummies
 ------------------------------------------------------------------------} -60 -260 0 0 0.4 0.4 {}
 T {Pass devices} -60 170 0 0 0.4 0.4 {}
-T {1.1 kOhm at avdd/2, ss, -40 C;
-L is the shortest rated for 3.6 V} -40 352 0 0 0.2 0.2 {}
+T {1.3 kOhm at avdd/2, ss, -40 C;
+L is the shortest rated for 3.3 V} -40 352 0 0 0.2 0.2 {}
 T {twice MN for mobility} 220 352 0 0 0.2 0.2 {}
 T {Half-size dummies} -60 400 0 0 0.4 0.4 {}
 T {half of MN} -40 582 0 0 0.2 0.2 {}
@@ -23,7 +23,7 @@ C {iopin.sym} -300 220 0 0 {name=p5 lab=avdd}
 C {iopin.sym} -300 260 0 0 {name=p6 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 290 0 0 {name=MN
 l=0.6u
-w=5u
+w=4u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -35,7 +35,7 @@ C {lab_pin.sym} 20 320 0 1 {name=l3 sig_type=std_logic lab=b}
 C {lab_pin.sym} 20 290 0 1 {name=l4 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 260 290 0 0 {name=MP
 l=0.5u
-w=10u
+w=8u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -47,7 +47,7 @@ C {lab_pin.sym} 280 260 0 1 {name=l7 sig_type=std_logic lab=a}
 C {lab_pin.sym} 280 290 0 1 {name=l8 sig_type=std_logic lab=avdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 520 0 0 {name=MNDA
 l=0.6u
-w=2.5u
+w=2u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -59,7 +59,7 @@ C {lab_pin.sym} 20 550 0 1 {name=l11 sig_type=std_logic lab=a}
 C {lab_pin.sym} 20 520 0 1 {name=l12 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 260 520 0 0 {name=MPDA
 l=0.5u
-w=5u
+w=4u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -71,7 +71,7 @@ C {lab_pin.sym} 280 490 0 1 {name=l15 sig_type=std_logic lab=a}
 C {lab_pin.sym} 280 520 0 1 {name=l16 sig_type=std_logic lab=avdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 520 0 0 {name=MNDB
 l=0.6u
-w=2.5u
+w=2u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -83,7 +83,7 @@ C {lab_pin.sym} 540 550 0 1 {name=l19 sig_type=std_logic lab=b}
 C {lab_pin.sym} 540 520 0 1 {name=l20 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 780 520 0 0 {name=MPDB
 l=0.5u
-w=5u
+w=4u
 ng=1
 m=1
 model=sg13_hv_pmos

@@ -37,11 +37,12 @@ at ss, 125 C, 1,130 MHz pF with Cf} 480 812 0 0 0.2 0.2 {}
 T {Power-down clamps} -60 860 0 0 0.4 0.4 {}
 T {ties the mirror gate line
 to avdd; L of every clamp is
-the shortest rated for 3.6 V} -40 1042 0 0 0.2 0.2 {}
+the shortest rated for a 3.3 V
+gate} -40 1042 0 0 0.2 0.2 {}
 T {mirror to vss} 220 1042 0 0 0.2 0.2 {}
-T {first to vss; twice MC4, so
-that M6 and M7 stop together
-as enable falls} 480 1042 0 0 0.2 0.2 {}
+T {first to vss; sized against
+MC4 so that M6 and M7 stop
+together as enable falls} 480 1042 0 0 0.2 0.2 {}
 T {gate7 to avdd; RB alone is
 too slow to stop M7 as enable
 falls, and out would run to avdd} 740 1042 0 0 0.2 0.2 {}

@@ -120,9 +120,9 @@ proc tap {kind x1 x2 y} {
 
 load cmos_switch -silent
 set options {l 0.6 viasrc 0 viadrn 0 viagate 0 botc 0}
-place sg13_hv_nmos mnda 0.0 0.0 w 2.5 {*}$options
-place sg13_hv_nmos mn   1.8 0.0 w 5 {*}$options
-place sg13_hv_nmos mndb 3.6 0.0 w 2.5 {*}$options
+place sg13_hv_nmos mnda 0.0 0.0 w 2 {*}$options
+place sg13_hv_nmos mn   1.8 0.0 w 4 {*}$options
+place sg13_hv_nmos mndb 3.6 0.0 w 2 {*}$options
 
 # a and b straps on Metal2, half-size dummies on their own sides
 set yn [expr {[lindex [at mnda D] 1] - 1.0}]
@@ -137,7 +137,7 @@ set yvss [expr {$yn - 0.9}]
 tap p -0.4 5.1 $yvss
 
 # gate channel: on, onb, on; the PMOS gates reach it from above
-set yon1 [expr {$yn + 5.5}]
+set yon1 [expr {$yn + 5.3}]
 set yonb [expr {$yon1 + 0.8}]
 set yon2 [expr {$yonb + 0.8}]
 foreach y [list $yon1 $yonb $yon2] { hwire m2 $y -0.6 5.4 }
@@ -148,9 +148,9 @@ via via1 -0.6 $yon2
 
 set options {l 0.5 viasrc 0 viadrn 0 viagate 0 botc 0}
 set yp [expr {$yon2 + 0.6}]
-place sg13_hv_pmos mpda -0.4 $yp w 5 {*}$options
-place sg13_hv_pmos mp    1.6 $yp w 10 {*}$options
-place sg13_hv_pmos mpdb  3.6 $yp w 5 {*}$options
+place sg13_hv_pmos mpda -0.4 $yp w 4 {*}$options
+place sg13_hv_pmos mp    1.6 $yp w 8 {*}$options
+place sg13_hv_pmos mpdb  3.6 $yp w 4 {*}$options
 foreach dev {mpda mp mpdb} { flip $dev }
 foreach {dev y} [list mpda $yon2 mp $yonb mpdb $yon2] { gate_to $dev $y }
 
