@@ -53,7 +53,7 @@ CB lifted gate7 above avdd} 1000 1042 0 0 0.2 0.2 {}
 T {parks the pair's well in sleep;
 left floating, the falling inputs
 pull it below vss} 1260 1042 0 0 0.2 0.2 {}
-T {Wire loads} -60 1340 0 0 0.4 0.4 {}
+T {Wire loads} -60 1180 0 0 0.4 0.4 {}
 C {iopin.sym} -300 60 0 0 {name=p1 lab=avdd}
 C {iopin.sym} -300 100 0 0 {name=p2 lab=vss}
 C {ipin.sym} -300 140 0 0 {name=p3 lab=inp}
@@ -270,21 +270,21 @@ C {lab_pin.sym} 1320 950 0 1 {name=l73 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1280 980 0 0 {name=l74 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 1320 1010 0 1 {name=l75 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1320 980 0 1 {name=l76 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 0 1460 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 0 1430 0 0 {name=l49 sig_type=std_logic lab=out}
-C {lab_pin.sym} 0 1490 0 0 {name=l50 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 260 1460 0 0 {name=CW2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 260 1430 0 0 {name=l51 sig_type=std_logic lab=first}
-C {lab_pin.sym} 260 1490 0 0 {name=l52 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 520 1460 0 0 {name=CW3 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 520 1430 0 0 {name=l53 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 520 1490 0 0 {name=l54 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 780 1460 0 0 {name=CW4 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 780 1430 0 0 {name=l55 sig_type=std_logic lab=mirror}
-C {lab_pin.sym} 780 1490 0 0 {name=l56 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1040 1460 0 0 {name=CW5 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1040 1430 0 0 {name=l57 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 1040 1490 0 0 {name=l58 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1300 1460 0 0 {name=CW6 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1300 1430 0 0 {name=l63 sig_type=std_logic lab=gate7}
-C {lab_pin.sym} 1300 1490 0 0 {name=l64 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 0 1300 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 0 1270 0 0 {name=l49 sig_type=std_logic lab=out}
+C {lab_pin.sym} 0 1330 0 0 {name=l50 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 260 1300 0 0 {name=CW2 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 260 1270 0 0 {name=l51 sig_type=std_logic lab=first}
+C {lab_pin.sym} 260 1330 0 0 {name=l52 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 520 1300 0 0 {name=CW3 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 520 1270 0 0 {name=l53 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 520 1330 0 0 {name=l54 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 780 1300 0 0 {name=CW4 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 780 1270 0 0 {name=l55 sig_type=std_logic lab=mirror}
+C {lab_pin.sym} 780 1330 0 0 {name=l56 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1040 1300 0 0 {name=CW5 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1040 1270 0 0 {name=l57 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 1040 1330 0 0 {name=l58 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1300 1300 0 0 {name=CW6 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1300 1270 0 0 {name=l63 sig_type=std_logic lab=gate7}
+C {lab_pin.sym} 1300 1330 0 0 {name=l64 sig_type=std_logic lab=vss}
