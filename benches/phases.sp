@@ -40,11 +40,15 @@ xls_clk  dvdd avdd 0 clk_in    clk  clkb  level_shifter
 xls_en   dvdd avdd 0 enable_in en   enb   level_shifter
 xls_pre  dvdd avdd 0 pre_in    pre  preb  level_shifter
 
-* en and enb reach five analog cells, pre and preb four precharge switches
-cen    en    0  2.5p
-cenb   enb   0  2.5p
-cpre   pre   0  0.2p
-cpreb  preb  0  0.2p
+* Gates and wiring of the macro's enable and precharge lines, set so that
+* their edges match the stress bench at fast_hot. en and enb run side by side
+* through the drawn core, and their coupling is kept because it sets how far
+* enb is kicked when en falls.
+cen    en    0     0.1p
+cenb   enb   0     0.17p
+cenx   en    enb   30f
+cpre   pre   0     0.12p
+cpreb  preb  0     0.1p
 
 * ----------------------------------------------------------------------------
 * Phase generator
@@ -57,11 +61,11 @@ xpg avdd_pg 0 clk clkb en enb pre p1 p1b p1d p1db p2 p2b p2d p2db phase_gen
 * ----------------------------------------------------------------------------
 
 vhalf  half  0  pwl(0 0 0.1u 0 0.2u {vdd/2})
-xs1    half p1db avdd avdd     sg13_hv_pmos w=6u l=0.4u ng=2 m=1
-xs1d   half p1d half avdd      sg13_hv_pmos w=3u l=0.4u ng=1 m=1
+xs1    half p1db avdd avdd     sg13_hv_pmos w=6u l=0.5u ng=2 m=1
+xs1d   half p1d half avdd      sg13_hv_pmos w=3u l=0.5u ng=1 m=1
 xs2    half half p2d p2db avdd 0    cmos_switch
-xs3    half p1d 0 0            sg13_hv_nmos w=2u l=0.45u ng=2 m=1
-xs3d   half p1db half 0        sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+xs3    half p1d 0 0            sg13_hv_nmos w=2u l=0.6u ng=2 m=1
+xs3d   half p1db half 0        sg13_hv_nmos w=1u l=0.6u ng=1 m=1
 xs4    half half p2d p2db avdd 0    cmos_switch
 xs5    half half p1 p1b avdd 0      cmos_switch
 xs6    half half p2 p2b avdd 0      cmos_switch
@@ -93,7 +97,7 @@ let half = vdd/2
 let low = 0.1*vdd
 let high = 0.9*vdd
 
-save pre p1 p1b p1d p1db p2 p2b p2d p2db sw_a sw_b vdd#branch vpg#branch vdl#branch
+save en enb pre preb clk clkb p1 p1b p1d p1db p2 p2b p2d p2db sw_a sw_b vdd#branch vpg#branch vdl#branch
 tran 0.1n 9.4u 0 1n uic
 
 * on-resistance, read at the end of the run

@@ -119,8 +119,8 @@ C {lab_pin.sym} 760 520 0 0 {name=l22 sig_type=std_logic lab=xb}
 C {lab_pin.sym} 800 490 0 1 {name=l23 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 800 520 0 1 {name=l24 sig_type=std_logic lab=avdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 750 0 0 {name=MPA
-l=0.5u
-w=1.25u
+l=1u
+w=0.5u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -131,8 +131,8 @@ C {lab_pin.sym} -20 750 0 0 {name=l26 sig_type=std_logic lab=x}
 C {lab_pin.sym} 20 720 0 1 {name=l27 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 20 750 0 1 {name=l28 sig_type=std_logic lab=avdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 260 750 0 0 {name=MNA
-l=0.6u
-w=0.65u
+l=1.2u
+w=0.3u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -167,8 +167,8 @@ C {lab_pin.sym} 760 750 0 0 {name=l38 sig_type=std_logic lab=xi}
 C {lab_pin.sym} 800 780 0 1 {name=l39 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 800 750 0 1 {name=l40 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1040 750 0 0 {name=MPB
-l=0.5u
-w=1.25u
+l=1u
+w=0.5u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -179,8 +179,8 @@ C {lab_pin.sym} 1020 750 0 0 {name=l42 sig_type=std_logic lab=xb}
 C {lab_pin.sym} 1060 720 0 1 {name=l43 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 1060 750 0 1 {name=l44 sig_type=std_logic lab=avdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1300 750 0 0 {name=MNB
-l=0.6u
-w=0.65u
+l=1.2u
+w=0.3u
 ng=1
 m=1
 model=sg13_hv_nmos

@@ -609,7 +609,7 @@ spiceprefix=X}
 C {lab_pin.sym} 2340 1300 0 0 {name=l175 sig_type=std_logic lab=e2}
 C {lab_pin.sym} 2340 1360 0 0 {name=l176 sig_type=std_logic lab=vss}
 T {96 fF} 2300 1392 0 0 0.2 0.2 {}
-T {Phase 2 plate gate, p2d = en.pre + x2.e2, high through precharge} -60 1440 0 0 0.4 0.4 {}
+T {Phase 2 plate gate, p2d = pre + x2.e2, high through precharge} -60 1440 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1560 0 0 {name=MNG2A
 l=1u
 w=1u
@@ -620,21 +620,9 @@ spiceprefix=X
 }
 C {lab_pin.sym} 20 1530 0 1 {name=l177 sig_type=std_logic lab=p2db}
 C {lab_pin.sym} -20 1560 0 0 {name=l178 sig_type=std_logic lab=pre}
-C {lab_pin.sym} 20 1590 0 1 {name=l179 sig_type=std_logic lab=g2_a}
+C {lab_pin.sym} 20 1590 0 1 {name=l179 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 1560 0 1 {name=l180 sig_type=std_logic lab=vss}
 T {precharge term} -40 1622 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 260 1560 0 0 {name=MNG2B
-l=1u
-w=1u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 280 1530 0 1 {name=l181 sig_type=std_logic lab=g2_a}
-C {lab_pin.sym} 240 1560 0 0 {name=l182 sig_type=std_logic lab=en}
-C {lab_pin.sym} 280 1590 0 1 {name=l183 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 280 1560 0 1 {name=l184 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 1560 0 0 {name=MNG2C
 l=1u
 w=0.6u
@@ -662,29 +650,17 @@ C {lab_pin.sym} 800 1530 0 1 {name=l189 sig_type=std_logic lab=g2_c}
 C {lab_pin.sym} 760 1560 0 0 {name=l190 sig_type=std_logic lab=x2}
 C {lab_pin.sym} 800 1590 0 1 {name=l191 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 800 1560 0 1 {name=l192 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1040 1560 0 0 {name=MPG2A
-l=1u
-w=1u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1060 1530 0 1 {name=l193 sig_type=std_logic lab=avdd}
-C {lab_pin.sym} 1020 1560 0 0 {name=l194 sig_type=std_logic lab=en}
-C {lab_pin.sym} 1060 1590 0 1 {name=l195 sig_type=std_logic lab=g2_p}
-C {lab_pin.sym} 1060 1560 0 1 {name=l196 sig_type=std_logic lab=avdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1300 1560 0 0 {name=MPG2B
 l=1u
-w=2u
+w=1.5u
 ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1320 1530 0 1 {name=l197 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 1320 1530 0 1 {name=l197 sig_type=std_logic lab=g2_p}
 C {lab_pin.sym} 1280 1560 0 0 {name=l198 sig_type=std_logic lab=pre}
-C {lab_pin.sym} 1320 1590 0 1 {name=l199 sig_type=std_logic lab=g2_p}
+C {lab_pin.sym} 1320 1590 0 1 {name=l199 sig_type=std_logic lab=p2db}
 C {lab_pin.sym} 1320 1560 0 1 {name=l200 sig_type=std_logic lab=avdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1560 1560 0 0 {name=MPG2C
 l=1u
@@ -694,9 +670,9 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1580 1530 0 1 {name=l201 sig_type=std_logic lab=g2_p}
+C {lab_pin.sym} 1580 1530 0 1 {name=l201 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 1540 1560 0 0 {name=l202 sig_type=std_logic lab=x2}
-C {lab_pin.sym} 1580 1590 0 1 {name=l203 sig_type=std_logic lab=p2db}
+C {lab_pin.sym} 1580 1590 0 1 {name=l203 sig_type=std_logic lab=g2_p}
 C {lab_pin.sym} 1580 1560 0 1 {name=l204 sig_type=std_logic lab=avdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1820 1560 0 0 {name=MPG2D
 l=1u
@@ -706,9 +682,9 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1840 1530 0 1 {name=l205 sig_type=std_logic lab=g2_p}
+C {lab_pin.sym} 1840 1530 0 1 {name=l205 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 1800 1560 0 0 {name=l206 sig_type=std_logic lab=e2}
-C {lab_pin.sym} 1840 1590 0 1 {name=l207 sig_type=std_logic lab=p2db}
+C {lab_pin.sym} 1840 1590 0 1 {name=l207 sig_type=std_logic lab=g2_p}
 C {lab_pin.sym} 1840 1560 0 1 {name=l208 sig_type=std_logic lab=avdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2080 1560 0 0 {name=MPP2D
 l=0.5u
@@ -734,15 +710,6 @@ C {lab_pin.sym} 2360 1530 0 1 {name=l213 sig_type=std_logic lab=p2d}
 C {lab_pin.sym} 2320 1560 0 0 {name=l214 sig_type=std_logic lab=p2db}
 C {lab_pin.sym} 2360 1590 0 1 {name=l215 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2360 1560 0 1 {name=l216 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2080 1560 0 0 {name=CG2
-model=cap_cmim
-w=3.6u
-l=3.6u
-m=1
-spiceprefix=X}
-C {lab_pin.sym} 2080 1530 0 0 {name=l241 sig_type=std_logic lab=g2_a}
-C {lab_pin.sym} 2080 1590 0 0 {name=l242 sig_type=std_logic lab=vss}
-T {holds the stack node} 2040 1622 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2340 410 0 0 {name=CS1
 model=cap_cmim
 w=5.5u
@@ -751,6 +718,16 @@ m=1
 spiceprefix=X}
 C {lab_pin.sym} 2340 380 0 0 {name=l243 sig_type=std_logic lab=c1_s}
 C {lab_pin.sym} 2340 440 0 0 {name=l244 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2600 410 0 0 {name=CX1
+model=cap_cmim
+w=4u
+l=4u
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 2600 380 0 0 {name=l247 sig_type=std_logic lab=x1_a}
+C {lab_pin.sym} 2600 440 0 0 {name=l248 sig_type=std_logic lab=vss}
+T {holds x1_a as c1 rises
+with p2 low} 2560 472 0 0 0.2 0.2 {}
 T {holds the stack node} 2300 472 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2340 1100 0 0 {name=CS2
 model=cap_cmim
@@ -760,6 +737,16 @@ m=1
 spiceprefix=X}
 C {lab_pin.sym} 2340 1070 0 0 {name=l245 sig_type=std_logic lab=c2_s}
 C {lab_pin.sym} 2340 1130 0 0 {name=l246 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2600 1100 0 0 {name=CX2
+model=cap_cmim
+w=4u
+l=4u
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 2600 1070 0 0 {name=l249 sig_type=std_logic lab=x2_a}
+C {lab_pin.sym} 2600 1130 0 0 {name=l250 sig_type=std_logic lab=vss}
+T {holds x2_a as c2 rises
+with p1 low} 2560 1162 0 0 0.2 0.2 {}
 T {Wire loads} -60 1670 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cpara.sym} 0 1790 0 0 {name=CWP1 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 0 1760 0 0 {name=l217 sig_type=std_logic lab=p1}
