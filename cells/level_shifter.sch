@@ -18,9 +18,10 @@ ss, -40 C} -40 582 0 0 0.2 0.2 {}
 T {narrow and long, a weak
 pull-up with little gate charge} 480 582 0 0 0.2 0.2 {}
 T {Output buffers} -60 630 0 0 0.4 0.4 {}
-T {small load on x, xb} -40 812 0 0 0.2 0.2 {}
-T {2.5 pF of en lines
-in a few ns} 480 812 0 0 0.2 0.2 {}
+T {weak and long, about 1 ns
+edges into the output stage} -40 812 0 0 0.2 0.2 {}
+T {strong, holds enb against
+its coupling to en} 480 812 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1040 520 0 0 {name=CX
 model=cap_cmim
 w=3u
