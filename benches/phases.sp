@@ -97,7 +97,7 @@ let half = vdd/2
 let low = 0.1*vdd
 let high = 0.9*vdd
 
-save en enb pre preb clk clkb p1 p1b p1d p1db p2 p2b p2d p2db sw_a sw_b vdd#branch vpg#branch vdl#branch
+save pre p1 p1b p1d p1db p2 p2b p2d p2db sw_a sw_b vdd#branch vpg#branch vdl#branch
 tran 0.1n 9.4u 0 1n uic
 
 * on-resistance, read at the end of the run
