@@ -181,7 +181,8 @@ foreach {x net y} [list 1.8 vss $yvss 2.8 avdd $yavdd] {
 save cmos_switch
 
 # ----------------------------------------------------------------------------
-# plate_switch: S3 with its dummy below, S1 with its dummy above
+# plate_switch: S3 with its dummy below, S1 with its dummy above, the sleep
+# parks of ref, sense and exc to the right of S3
 # ----------------------------------------------------------------------------
 
 load plate_switch -silent
@@ -191,10 +192,17 @@ place sg13_hv_nmos s3d 2.8 0.0 w 1 nf 1 {*}$options
 lassign [at s3 D0] - yref
 drains s3 2 $yref
 foreach x [columns s3d 1] { via via1 $x $yref }
-hwire m2 $yref -1.0 [lindex [columns s3d 1] 1]
+place sg13_hv_nmos park_ref   4.6 0.0 w 2 nf 2 {*}$options
+place sg13_hv_nmos park_sense 7.6 0.0 w 0.6 nf 1 {*}$options
+place sg13_hv_nmos park_exc   9.6 0.0 w 0.3 nf 1 {*}[dict replace $options l 10]
+drains park_ref 2 $yref
+hwire m2 $yref -1.0 [lindex [columns park_ref 2] 2]
 set yvss [expr {$yref - 1.4}]
-tap p -0.4 4.2 $yvss
+tap p -0.4 20.6 $yvss
 sources_to s3 2 $yvss
+sources_to park_ref 2 $yvss
+sources_to park_sense 1 $yvss
+sources_to park_exc 1 $yvss
 
 # gate channel: p1d, p1db, p1d
 set yc1 [expr {$yref + 2.0}]
@@ -206,6 +214,10 @@ gate_to s3d $yc2
 vwire m1 -0.6 $yc1 $yc3
 via via1 -0.6 $yc1
 via via1 -0.6 $yc3
+
+# enb on its own stretch of the p1d track
+foreach dev {park_ref park_sense park_exc} { gate_to $dev $yc1 }
+hwire m2 $yc1 [lindex [at park_ref G] 0] [lindex [at park_exc G] 0]
 
 # S1 turned, its source up to the well tie
 set options {l 0.5 viasrc 0 viadrn 0 viagate 0 botc 0 conn_gates 1}
@@ -225,8 +237,23 @@ rect nwell -1.4 $yp 5.6 [expr {$yavdd + 0.8}]
 tap n -0.4 4.2 $yavdd
 sources_to s1 2 $yavdd
 
+# park drains: exc climbs to its strap, sense leaves at the top
+# The long gate of park_exc carries its contact row just above the drain, so
+# the drain's via sits below the device.
+lassign [at park_exc D] xpe ype
+set ype [expr {$ype - 0.35}]
+rect m1 [expr {$xpe - 0.13}] $ype [expr {$xpe + 0.13}] [expr {$ype + 0.35}]
+via via1 $xpe $ype
+via via2 $xpe $ype
+vwire m3 $xpe $ype $yexc
+via via2 $xpe $yexc
+hwire m2 $yexc 4.9 $xpe
+lassign [at park_sense D] xps yps
+via via1 $xps $yps
+
 set ytop [expr {$yavdd + 1.2}]
-foreach {x net y} [list -1.0 ref $yref 4.9 exc $yexc 0.8 p1d $yc1 1.8 p1db $yc2] {
+foreach {x net y} [list -1.0 ref $yref 4.9 exc $yexc 0.8 p1d $yc1 1.8 p1db $yc2 \
+                       $xps sense $yps 11.0 enb $yc1] {
     via via2 $x $y
     vwire m3 $x $y $ytop
     pin $net m3 $x [expr {$ytop - 0.3}]
@@ -580,7 +607,7 @@ foreach {name map} {
     xs7    {a sense b vcm on pre onb preb avdd avdd vss vss}
     xs2    {a exc b vcmx on p2d onb p2db avdd avdd vss vss}
     xs4    {a ref b vcmx on p2d onb p2db avdd avdd vss vss}
-    xplates {ref ref exc exc p1d p1d p1db p1db avdd avdd vss vss}
+    xplates {ref ref exc exc p1d p1d p1db p1db sense sense enb enb avdd avdd vss vss}
 } {
     foreach {port net} $map {
         lassign [at $name $port] x y
