@@ -52,15 +52,14 @@ xs4     ref vcmx p2d p2db avdd vss     cmos_switch
 * Sleep parks
 * ----------------------------------------------------------------------------
 
-* All three plates sit at vss in sleep, so the next wake starts every one of
-* them from the level that vcm and vcmx rise from. Each hold must be stiffer
-* than the node it is coupled to is pulled: ref is held hardest, sense less,
-* and exc, which falls from avdd through Cx, is drained slowest.
-* ref: holds against sense through Cs while vcm collapses and S5 is still on
+* ref, sense and exc are held at vss in sleep, so every wake starts them from
+* the level that vcm and vcmx rise from. Each hold is stiffer than the pull on
+* the node it is coupled to: ref hardest, then sense, and exc slowest.
+* ref: holds within 0.1 V of vss while vcm collapses and S5 is still on
 xpark_ref    ref enb vss vss       sg13_hv_nmos w=4u l=0.6u ng=2 m=1
-* sense: about 70 ns into Cs and 5 pF, gentle enough for ref to stay put
+* sense: down in about 0.1 us, gently enough for ref to stay put
 xpark_sense  sense enb vss vss     sg13_hv_nmos w=0.6u l=0.6u ng=1 m=1
-* exc: some 20 uA, which the sense park sinks with a few tens of mV
+* exc: about 10 uA through Cx, which moves sense by less than 30 mV
 xpark_exc    exc enb vss vss       sg13_hv_nmos w=0.3u l=10u ng=1 m=1
 
 * ----------------------------------------------------------------------------
