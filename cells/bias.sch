@@ -31,6 +31,10 @@ T {as MCL3} 740 1282 0 0 0.2 0.2 {}
 T {as MCL3} 1000 1282 0 0 0.2 0.2 {}
 T {as MCL3} -40 1512 0 0 0.2 0.2 {}
 T {Wire loads} -60 1680 0 0 0.4 0.4 {}
+T {TIA bias line holds} 520 2120 0 0 0.4 0.4 {}
+T {0.5 pF to avdd keeps the en kick
+on each TIA gate line under 20 mV at
+wake, so the tail sees no more than avdd} 520 2360 0 0 0.2 0.2 {}
 C {iopin.sym} -300 60 0 0 {name=p1 lab=avdd}
 C {iopin.sym} -300 100 0 0 {name=p2 lab=vss}
 C {iopin.sym} -300 140 0 0 {name=p3 lab=ibias}
@@ -265,3 +269,21 @@ C {lab_pin.sym} 0 2060 0 0 {name=l64 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 260 2030 0 0 {name=CW7 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 260 2000 0 0 {name=l65 sig_type=std_logic lab=ib_mid}
 C {lab_pin.sym} 260 2060 0 0 {name=l66 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 780 2250 0 0 {name=CH1
+model=cap_cmim
+w=18.3u
+l=18.3u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 780 2220 0 0 {name=l83 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 780 2280 0 0 {name=l84 sig_type=std_logic lab=ib_tia1}
+C {sg13g2_pr/cap_cmim.sym} 1040 2250 0 0 {name=CH2
+model=cap_cmim
+w=18.3u
+l=18.3u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 1040 2220 0 0 {name=l85 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 1040 2280 0 0 {name=l86 sig_type=std_logic lab=ib_tia2}
