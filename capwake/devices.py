@@ -7,6 +7,7 @@ import sys
 from collections import Counter
 from pathlib import Path
 
+from capwake.bench import BenchError, parse_value
 from capwake.blocks import ROOT
 from capwake.netlist import NetlistError, logical_lines, nodes_and_model
 
@@ -20,25 +21,16 @@ RATED_LENGTH = {"sg13_hv_nmos": 0.6e-6, "sg13_hv_pmos": 0.5e-6}
 MIM_SIDE = 75e-6
 MIM_BUDGET = 120000e-12
 
-SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
-
 
 class DeviceError(Exception):
     pass
 
 
 def value(text):
-    text = text.lower()
-    for suffix in ("meg", "f", "p", "n", "u", "m", "k"):
-        if text.endswith(suffix):
-            number, scale = text[:-len(suffix)], SUFFIX[suffix]
-            break
-    else:
-        number, scale = text, 1.0
     try:
-        return float(number) * scale
-    except ValueError:
-        raise DeviceError(f"not a value: {text}") from None
+        return parse_value(text)
+    except BenchError as error:
+        raise DeviceError(str(error)) from None
 
 
 def read_cells(paths):
