@@ -73,17 +73,20 @@ leaf cells are simulated from their schematics with estimated wire loads.
      - Transmission gate with half-size dummies on both sides
    * - capwake_core
      - SPICE, drawn
-     - TIA1 and TIA2 with Rf, Cf and precharge switches, S1 to S7, Cs
+     - TIA1 and TIA2 with Rf, Cf and precharge switches, S1 to S7, Cs,
+       and NMOS parks that hold ref, sense and exc at vss in sleep
    * - subtractor
      - xschem
-     - Two-stage Miller amplifier, R1 = 400 kOhm, R2 = 200 kOhm,
-       C2 = 16 pF, reference leg filtered to vss
+     - Two-stage Miller amplifier, R1 = 800 kOhm, R2 = 400 kOhm,
+       C2 = 8 pF, reference leg filtered to vss
    * - midsupply
      - xschem
-     - rhigh divider, vcm buffer, class-AB vcmx follower with replica trim
+     - rhigh divider, vcm buffer, class-AB vcmx follower with replica trim,
+       decoupled by MOS capacitors and MIM
    * - bias
      - xschem
-     - Series switch at ibias and cascoded mirror to four branches
+     - Series switch at ibias, cascoded mirror to four branches with a
+       clamp on every stack node, 0.5 pF holds on the TIA gate lines
    * - phase_gen
      - xschem
      - Four-phase non-overlap generator and switch drivers
@@ -261,12 +264,12 @@ both ends of the temperature range instead.
 4. Electrical characteristics
 =============================
 
-Every figure comes from run S6, ``.ci/run`` on a clean clone of commit
-960c618 with an empty HOME (``doc/verification.rst``, section 6), whose
-sign-off ends in SIGNOFF PASS for capwake and for capwake_core. The model's
-figures come from the transfer and model benches of the same run. Limits
-are those of the specification. Every plot is drawn by ``make plots`` from
-run S6 and the layout. A pair of values
+Every figure comes from run S9, ``.ci/run`` on a clean clone of commit
+e756ad1 with an empty HOME (``doc/verification.rst``, section 6), whose
+sign-off ends in SIGNOFF PASS for capwake and for capwake_core, unless its
+table names another run. The model's figures come from the transfer and
+model benches of the same run. Limits are those of the specification.
+Every plot is drawn by ``make plots`` from run S9 and the layout. A pair of values
 in one cell is given as Cx = 0 / Cx = 5 pF, or as -40 C / 125 C for the
 transfer.
 
@@ -295,7 +298,7 @@ The transfer at 3.3 V is measured with Cx stepped through five points. The
 end-point line through 0 and 5 pF gives the sensitivity, and the largest
 distance from that line gives the linearity.
 
-.. list-table:: Transfer at 3.3 V, run S6, -40 C / 125 C
+.. list-table:: Transfer at 3.3 V, run S9, -40 C / 125 C
    :header-rows: 1
    :widths: 22 16 16 16 16 14
 
@@ -308,8 +311,8 @@ distance from that line gives the linearity.
    * - Sensitivity (mV/pF)
      - 290 to 500
      - 393.3 / 406.1
-     - 432.6 / 446.7
-     - 353.9 / 365.5
+     - 432.7 / 446.9
+     - 354.0 / 365.6
      - extracted core
    * - Sensitivity, stretch window (mV/pF)
      - 356.4 to 435.6
@@ -319,27 +322,27 @@ distance from that line gives the linearity.
      - extracted core
    * - Linearity (% of 1.98 V)
      - 1
-     - 0.078 / 0.104
-     - 0.098 / 0.112
-     - 0.072 / 0.101
+     - 0.073 / 0.092
+     - 0.085 / 0.119
+     - 0.065 / 0.087
      - extracted core
    * - out at Cx = 0 (V)
      -
-     - 0.666 / 0.634
-     - 0.460 / 0.420
-     - 0.853 / 0.827
+     - 0.665 / 0.633
+     - 0.459 / 0.419
+     - 0.852 / 0.825
      - extracted core
    * - out at Cx = 2.5 pF (V)
      -
-     - 1.648 / 1.647
-     - 1.539 / 1.535
+     - 1.647 / 1.646
+     - 1.539 / 1.534
      - 1.736 / 1.738
      - extracted core
    * - out at Cx = 5 pF (V)
      -
      - 2.632 / 2.664
-     - 2.623 / 2.654
      - 2.622 / 2.654
+     - 2.622 / 2.653
      - extracted core
 
 The spread of the sensitivity follows Rf (rppd), and the shift of out at
@@ -358,7 +361,7 @@ Each wake run starts from power-down, wakes the macro and reads out at a
 fixed Cx. Settling is counted from the rise of wake until out stays within
 10 mV of its final value.
 
-.. list-table:: Wake at each corner's own supply, run S6, Cx = 0 / Cx = 5 pF
+.. list-table:: Wake at each corner's own supply, run S9, Cx = 0 / Cx = 5 pF
    :header-rows: 1
    :widths: 22 16 16 16 16 14
 
@@ -370,33 +373,33 @@ fixed Cx. Settling is counted from the rise of wake until out stays within
      - Source
    * - (out - avdd/2)/(avdd·vsense) (V/V)
      - 0.22 to 0.379
-     - 0.3013 / 0.3007
-     - 0.3608 / 0.2946
-     - 0.2495 / 0.3042
+     - 0.3016 / 0.3007
+     - 0.3611 / 0.2945
+     - 0.2497 / 0.3041
      - extracted core
    * - Settling time (us)
      - 100
      - 49.4 / 49.5
-     - 57.6 / 55.9
-     - 42.2 / 43.5
+     - 57.1 / 56.0
+     - 42.3 / 43.6
      - extracted core
    * - Ready time (us)
      - 100
      - 81.25 / 81.25
-     - 81.25 / 81.25
+     - 80.75 / 81.25
      - 81.25 / 81.25
      - extracted core
    * - Ready less settling time (us)
      - 0 or more
-     - 31.9 / 31.8
-     - 23.7 / 25.3
-     - 39.0 / 37.7
+     - 31.8 / 31.8
+     - 23.6 / 25.3
+     - 39.0 / 37.6
      - extracted core
    * - Ripple on out (mV pk-pk)
      - 5
-     - 0.115 / 0.080
-     - 0.068 / 0.041
-     - 0.209 / 0.191
+     - 0.070 / 0.066
+     - 0.042 / 0.039
+     - 0.136 / 0.154
      - extracted core
 
 4.3 Strays and baseline
@@ -407,7 +410,7 @@ The stray shifts are read from the same wake runs. Once out has settled,
 baseline is out - avdd/2 at Cx = Cs over 16 fixed-seed mismatch samples at
 tt, and the same samples are rerun with 10 pF on sense.
 
-.. list-table:: Strays and baseline, run S6
+.. list-table:: Strays and baseline, run S9
    :header-rows: 1
    :widths: 22 16 16 16 16 14
 
@@ -419,36 +422,66 @@ tt, and the same samples are rerun with 10 pF on sense.
      - Source
    * - Shift for 10 pF on exc (mV), Cx = 0 / 5 pF
      - -15 to 15
-     - -0.002 / -0.134
-     - -0.015 / -0.183
-     - 0.069 / 0.225
+     - 0.043 / -0.661
+     - 0.062 / -4.06
+     - 0.080 / -0.680
      - extracted core
    * - Shift for 10 pF on sense (mV), Cx = 0 / 5 pF
      - -15 to 15
-     - -6.23 / 3.95
-     - -5.26 / 2.59
-     - -8.03 / 6.58
+     - -5.68 / 3.96
+     - -4.67 / 3.38
+     - -7.21 / 5.34
      - extracted core
    * - Baseline at Cx = Cs (mV), 16 samples
      - -50 to 50
-     - -12.3 to 4.3
+     - -8.6 to 3.0
      - not run
      - not run
      - extracted core
    * - Shift for 10 pF on sense at Cx = Cs (mV), 16 samples
      - -15 to 15
-     - -3.87 to 2.52
+     - -2.32 to 2.92
      - not run
      - not run
      - extracted core
    * - Worst sense shift plus worst mismatch shift (mV)
      - 15
-     - 11.9
+     - 10.1
      -
      -
      - extracted core
 
 .. image:: strays.png
+
+The exc-stray shift at slow_cold with Cx = 5 pF, -4.06 mV, is larger than
+at the other corners (-0.18 mV there in run S6). S2 at its rated gate
+length has 1.30 kOhm at vcmx and up to 1.85 kOhm on the way there at
+slow_cold, so with 10 pF on exc the plate has only about seven time
+constants of its window to settle. That cause is expected from the
+switch's resistance and was not confirmed by a separate run.
+
+The baseline row is judged at tt. At the process corners the output at
+Cx = 2.5 pF sits further from avdd/2, because Cs is a MIM that follows the
+cap_cmim corner (plus or minus 10%) while the sensor's base does not. The
+table gives out - avdd/2 at Cx = 2.5 pF from the transfer runs at 3.3 V,
+without mismatch and untrimmed.
+
+.. list-table:: Untrimmed output at Cx = 2.5 pF, run S9
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Temperature
+     - tt
+     - slow_cold (cap wcs)
+     - fast_hot (cap bcs)
+   * - -40 C (mV)
+     - -2.7
+     - -111.2
+     - +85.7
+   * - 125 C (mV)
+     - -3.7
+     - -115.6
+     - +87.7
 
 4.4 Power and sleep current
 ---------------------------
@@ -459,7 +492,7 @@ transient. The testbench's bias source stays on, but its output device
 carries nothing once the ibias switch opens, and its reference branch runs
 from a supply of its own, outside the macro (section 3).
 
-.. list-table:: Power and sleep current, run S6
+.. list-table:: Power and sleep current, run S9
    :header-rows: 1
    :widths: 22 16 16 16 16 14
 
@@ -471,21 +504,21 @@ from a supply of its own, outside the macro (section 3).
      - Source
    * - Active power (mW), Cx = 0 / 5 pF
      - 3.2 at tt
-     - 2.03 / 2.05
-     - 1.81 / 1.82
-     - 2.26 / 2.29
+     - 2.04 / 2.06
+     - 1.82 / 1.83
+     - 2.28 / 2.31
      - extracted core
    * - Sleep current from avdd (uA)
      - 1 at fast_hot
      - not run
      - not run
-     - 0.027
+     - 0.022
      - extracted core
    * - Sleep current from dvdd (nA)
      -
      - not run
      - not run
-     - 0.26
+     - 0.045
      - extracted core
 
 The active power is judged at tt alone. The other corners print it from the
@@ -509,27 +542,29 @@ sensitivity. Noise folded by the sampling is not included.
      - slow_cold
      - fast_hot
      - Source
-   * - Noise row, run S6 (fF rms)
+   * - Noise row, run S9 (fF rms)
      - 10
-     - 0.051
+     - 0.052
      - 0.051
      - 0.053
      - schematic
-   * - Model bench, run S6 (fF rms)
+   * - Model bench, run S9 (fF rms)
      -
      - 0.051
-     - 0.046
-     - 0.057
+     - 0.047
+     - 0.058
      - model
 
 4.6 Stability and start-up
 --------------------------
 
 Each loop is judged at its active operating point with the switches held in
-one state. A TIA is judged in phase 1, in phase 2 and in precharge, with
-15 pF of sensor and stray on sense, and its lowest margin is given.
+one state. A TIA and the midsupply are judged in phase 1, in phase 2 and in
+precharge, with 15 pF of sensor and stray on sense, and their lowest margin
+is given. The subtracter is judged with the core held in phase 1. The bias
+start-up includes the 0.5 pF that holds each TIA gate line.
 
-.. list-table:: Phase margins and bias start-up, run S6
+.. list-table:: Phase margins and bias start-up, run S9
    :header-rows: 1
    :widths: 22 16 16 16 16 14
 
@@ -541,9 +576,9 @@ one state. A TIA is judged in phase 1, in phase 2 and in precharge, with
      - Source
    * - TIA phase margin (degrees)
      - 55
-     - 85.7
-     - 99.4
-     - 73.1
+     - 92.8
+     - 102.3
+     - 79.5
      - schematic
    * - Subtracter phase margin (degrees)
      - 55
@@ -553,15 +588,15 @@ one state. A TIA is judged in phase 1, in phase 2 and in precharge, with
      - schematic
    * - Midsupply phase margin (degrees)
      - 55
-     - 66.6
-     - 67.8
-     - 66.4
+     - 72.3
+     - 71.8
+     - 74.4
      - schematic
    * - Bias start-up from enable (us)
      - 10
-     - 0.073
-     - 0.074
-     - 0.075
+     - 0.57
+     - 0.70
+     - 0.33
      - schematic
 
 The TIA margins are taken on the extracted core.
@@ -586,22 +621,84 @@ from the model bench at each corner's own supply.
      - Run
    * - Largest difference on the transfer at 3.3 V (mV), -40 C / 125 C
      - 20
-     - 2.63 / 2.44
-     - 2.75 / 2.10
-     - 2.45 / 2.64
+     - 2.46 / 2.09
+     - 2.24 / 1.79
+     - 2.21 / 2.02
      - model and extracted core
    * - Settling time, worse of Cx = 0 and 5 pF (us)
      -
      - 48.5 / 49.5
-     - 56.6 / 57.6
-     - 42.6 / 43.5
+     - 56.6 / 57.1
+     - 42.6 / 43.6
      - model / extracted core
    * - Ripple, worse of Cx = 0 and 5 pF (mV pk-pk)
      -
-     - 0.053 / 0.115
-     - 0.034 / 0.068
-     - 0.103 / 0.209
+     - 0.053 / 0.070
+     - 0.034 / 0.042
+     - 0.103 / 0.154
      - model / extracted core
+
+4.8 Device voltages and junctions
+---------------------------------
+
+No MOS of the macro sees more than avdd + 0.1 V between any two of its
+terminals, and no source, drain or well junction is forward-biased by more
+than 0.3 V, at any edge of enable, precharge or the clock. The stress
+testbench runs the whole macro at fast_hot through a wake, 4 us of running,
+a fall of wake in phase 1 and 5 us of sleep, and takes every MOS terminal
+from the saved waveform at tight tolerances. The startup testbench takes
+the bias and the midsupply with their loads through a wake and back into
+sleep at every corner. signoff checks no voltages across devices, so these
+rows are the project's own.
+
+.. list-table:: Device voltages and junction bias, run S9
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Figure
+     - Limit
+     - tt
+     - slow_cold
+     - fast_hot
+     - Source
+   * - Largest Vgs, Vgd, Vds or Vgb of any MOS, whole macro (V)
+     - 3.7 at fast_hot
+     - not run
+     - not run
+     - 3.695 (Vgd), Cx = 0 and 5 pF
+     - extracted core
+   * - Largest junction forward bias, whole macro (V)
+     - 0.3
+     - not run
+     - not run
+     - 0.154
+     - extracted core
+   * - Largest junction forward bias, bias and midsupply (V)
+     - 0.3
+     - 0.106
+     - 0.134
+     - 0.072
+     - schematic, core extracted
+   * - vcm overshoot after the rise of enable (mV)
+     - 50
+     - 7.6
+     - 5.5
+     - 0.0
+     - schematic, core extracted
+   * - Largest excursion of a MOS terminal beyond the rails, whole macro (V)
+     -
+     - not run
+     - not run
+     - 0.154
+     - extracted core
+
+The margin of the device rows is thin. The worst devices are the latch
+PMOS of the level shifters, whose latch node xb dips about 94 mV below vss
+as the input NMOS releases it on a fast input edge. The worst junction is
+the drain of the midsupply's divider switch, whose node rises about
+0.15 V above avdd as the switch opens at the fall of enable. Against the
+same run with trtol 1 in place of the whole-macro setting, no figure moves
+by more than 3 mV.
 
 5. Wake sequence
 ================
@@ -665,7 +762,7 @@ The sequencer is taken through the kit's stock OpenROAD flow for
 ihp-sg13g2 and timed at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
 Liberty corners with a 5% derate. Its figures are listed below.
 
-.. list-table:: Sequencer after the flow, run S6
+.. list-table:: Sequencer after the flow, run S9
    :header-rows: 1
    :widths: 40 20 20 20
 
@@ -715,7 +812,7 @@ and START at its own current with the clock stopped.
 
 The currents and their mean are given below at each corner's own supply.
 
-.. list-table:: Supply current, model bench of run S6
+.. list-table:: Supply current, model bench of run S9
    :header-rows: 1
    :widths: 22 16 16 16 16 14
 
@@ -727,27 +824,27 @@ The currents and their mean are given below at each corner's own supply.
      - Source
    * - avdd current in START (uA)
      -
-     - 556.5
-     - 484.8
-     - 602.8
+     - 538.4
+     - 408.4
+     - 603.0
      - extracted core
    * - avdd current running (uA)
      -
-     - 615.8
-     - 592.8
-     - 629.5
+     - 619.9
+     - 581.6
+     - 635.5
      - extracted core
    * - avdd current asleep (uA)
      -
-     - 0.0002
      - 0.0016
-     - 0.0241
+     - 0.0015
+     - 0.0221
      - extracted core
    * - Mean avdd current at 1% of 10 ms (uA)
      - printed only
-     - 6.04
-     - 5.76
-     - 6.23
+     - 6.06
+     - 5.59
+     - 6.28
      - model
 
 7. Model
@@ -791,7 +888,7 @@ from a run of the core, subtracter, midsupply and bias held in phase 1.
 Cstray is the pad on sense plus the extracted wiring of the sense net. The
 parameters of the model runs are listed below.
 
-.. list-table:: Model parameters, model bench of run S6
+.. list-table:: Model parameters, model bench of run S9
    :header-rows: 1
    :widths: 34 22 22 22
 
@@ -812,29 +909,29 @@ parameters of the model runs are listed below.
      - 66.13
      - 54.17
    * - Cs (pF)
-     - 2.507
-     - 2.756
-     - 2.258
+     - 2.508
+     - 2.757
+     - 2.260
    * - R1 (kOhm), g = R2/R1
-     - 397.6, 0.5000
-     - 433.2, 0.5000
-     - 365.2, 0.5000
+     - 795.2, 0.5000
+     - 866.3, 0.5000
+     - 730.3, 0.5000
    * - C2 (pF)
-     - 16.02
-     - 17.62
-     - 14.43
+     - 8.005
+     - 8.802
+     - 7.209
    * - Cstray on sense (pF)
-     - 2.027
-     - 2.027
-     - 2.027
+     - 2.029
+     - 2.029
+     - 2.029
    * - vcm - Vdd/2 (mV)
-     - -0.232
-     - 0.245
-     - -0.892
+     - -0.233
+     - 0.252
+     - -0.910
    * - vcmx - Vdd/2 (mV)
-     - -0.358
-     - 0.130
-     - -1.055
+     - -0.359
+     - 0.137
+     - -1.073
    * - Vos1 - Vos2 (mV)
      - 0.000
      - 0.000
@@ -848,9 +945,9 @@ parameters of the model runs are listed below.
      - 25.26
      - 20.32
    * - Output noise in 1 kHz (uV rms)
-     - 20.25
-     - 18.28
-     - 22.79
+     - 20.49
+     - 18.50
+     - 23.05
 
 ``python3 -m capwake.records`` drives the model with a 1 kHz sensor
 (Cx = 2.5 pF + 2.5 pF·sin) for four cycles and with 1 pF steps held for 1 ms
@@ -858,7 +955,7 @@ each, both sampled every 0.25 us. The sine is fitted over its last three
 cycles, and each step is read over its last 100 us. Its figures are listed
 below.
 
-.. list-table:: Model records, from the model parameters of run S6
+.. list-table:: Model records, from the model parameters of run S9
    :header-rows: 1
    :widths: 40 20 20 20
 
@@ -883,9 +980,9 @@ below.
      - -67.0
      - -63.4
    * - Sine residue (uV rms)
-     - 90.5
-     - 73.9
-     - 113.2
+     - 91.6
+     - 74.8
+     - 114.5
    * - Step sensitivity (mV/pF)
      - 397.9
      - 393.7
@@ -911,19 +1008,157 @@ The two opamps and the switches lie in one row along the bottom, with Cs
 among the switches. The Rf bars of the two TIAs are interleaved above that
 row, and the two Cf fill the upper part as one common-centroid array of MIM
 units. The input pairs are common-centroid as well. No MIM has its bottom
-plate on sense or on a TIA input. The core passes DRC and LVS in run S6, and its
+plate on sense or on a TIA input. The core passes DRC and LVS in run S9, and its
 capacitance-only extraction is what the whole-macro testbenches simulate.
 
 .. image:: capwake_core.png
 
+8.1 Capacitor area
+------------------
+
+Every MIM of the macro is a unit of 75 by 75 um or less (rule MIM.g of the
+kit's layout rules). The macro holds 114,631 um2 of MIM against a budget of
+120,000 um2, which is 66% of what rule MIM.gR recommends for a whole chip.
+The table lists every MIM device with its units and its area over all of
+its placements (``python3 -m capwake.devices``, from the netlists of the
+design).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 36 10 14
+
+   * - Cell
+     - Device
+     - Function
+     - Units
+     - Area (um2)
+   * - capwake_core
+     - CF1, CF2
+     - TIA feedback, 60 pF each
+     - 8 + 8
+     - 79,976
+   * - midsupply
+     - CX
+     - vcmx decoupling, 15 pF
+     - 2
+     - 9,997
+   * - subtractor
+     - C2A, C2B
+     - filter pole of each leg, 8 pF
+     - 1 + 1
+     - 10,658
+   * - opamp (two)
+     - CC
+     - Miller capacitor
+     - 2
+     - 3,200
+   * - opamp (two)
+     - CB
+     - class-AB coupling to the output PMOS
+     - 2
+     - 2,664
+   * - capwake_core
+     - CS
+     - reference capacitor Cs, 2.5 pF
+     - 1
+     - 1,663
+   * - subtractor
+     - CC
+     - Miller capacitor
+     - 1
+     - 1,600
+   * - midsupply
+     - CP
+     - replica loop
+     - 1
+     - 1,332
+   * - subtractor
+     - CMA, CMB
+     - R1 taps, 1 pF each
+     - 1 + 1
+     - 1,332
+   * - midsupply
+     - CREF, CR, CM
+     - divider tap, replica node, replica mirror
+     - 3
+     - 1,005
+   * - bias
+     - CH1, CH2
+     - TIA gate lines to avdd
+     - 1 + 1
+     - 670
+   * - phase_gen
+     - CD1, CE1, CD2, CE2
+     - non-overlap delays
+     - 4
+     - 256
+   * - phase_gen
+     - CC1, CC2, CS1, CS2, CX1, CX2
+     - holds on the gate outputs and stack nodes at the clock edges
+     - 6
+     - 176
+   * - level_shifter (three)
+     - CX, CXB
+     - latch holds at the input edges
+     - 6
+     - 102
+   * - Total
+     -
+     -
+     -
+     - 114,631
+
+The midsupply's other decoupling is made of sg13_hv MOS capacitors in
+10 by 10 um units, used only where the gate sits 1 V or more from the body
+at slow_cold. Their gate area is given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 26 18 28
+
+   * - Device
+     - Type
+     - Node
+     - Gate area (um2)
+     - Capacitance at ss / tt / ff (pF)
+   * - CC
+     - PMOS to avdd
+     - drive, 2.32 V from avdd
+     - 7,400
+     - 32.0 / 33.0 / 34.1
+   * - CD
+     - NMOS to vss
+     - vcm, 1.50 V
+     - 4,800
+     - 20.0 / 20.8 / 21.5
+   * - CGN
+     - NMOS to vss
+     - gate_n, 2.57 V
+     - 1,400
+     - 5.97 / 6.18 / 6.39
+   * - CGP
+     - PMOS to avdd
+     - gate_p, 2.33 V from avdd
+     - 1,400
+     - 6.06 / 6.25 / 6.44
+   * - CGRN, CGRP
+     - NMOS to vss, PMOS to avdd
+     - replica gate lines
+     - 300 + 300
+     - 1.28 to 1.38 each
+
+The voltages are those at slow_cold, and the capacitance is taken at each
+corner's operating point from block runs of the schematic made while the
+cell was designed, which were not kept.
+
 9. Open items
 =============
 
-Every row of the specification is built and met in run S6, except the
+Every row of the specification is built and met in run S9, except the
 sensitivity stretch row, which is printed as missed at two of its six runs
 and gates nothing (section 4.1). The items below stand in
-``signoff/pending``. They come from the block testbenches at crossed
-corners, which run outside CI.
+``signoff/pending``. They come from the core's testbench at crossed
+corners, which runs outside CI.
 
 .. list-table::
    :header-rows: 1
@@ -931,12 +1166,6 @@ corners, which run outside CI.
 
    * - Item
      - Reason
-   * - phase_gap at ff, ss with bcs passives, sf and fs, all at -40 C and
-       3.0 V
-     - The gap from the fall of p2d to the rise of p1 is under 3 ns when
-       precharge is released with the clock high. The sequencer never does
-       that, because clk_run stays low through START. Every gap of the
-       running phases is wider.
    * - tia_gap at ss and at ff with wcs passives, both at 125 C and 3.6 V
      - The larger packets of 3.6 V ramp the TIA outputs faster while the
        GBW is lowest, which widens the gap between the virtual grounds.
@@ -946,4 +1175,5 @@ corners, which run outside CI.
 
 The figures of the crossed corners are kept in ``doc/verification.rst``,
 section 4, and the limits of the checks made so far in
-``doc/design_notes.rst``, section 2.
+``doc/design_notes.rst``, section 2. The stress testbench is run at
+fast_hot alone, with one fall of wake in phase 1 and no second wake.

@@ -82,6 +82,36 @@ schematic made while the block was designed, which were not kept.
   at Cx = 0 from 409 to 144 mV with 4 kOhm, but doubled it at Cx = 5 pF
   (110 to 221 mV), so it was not kept.
 
+* In sleep gate7 and the ibias node of each TIA opamp sat at avdd while
+  first sat at vss, so CB held avdd. At the rise of enable first climbed to
+  its operating point and CB lifted gate7 by 0.40 to 0.66 V above avdd
+  (review finding 22). A PMOS switch from gate7 to ibias, held closed
+  while precharge is high, kept gate7 inside the rails but sent first 0.29
+  to 0.33 V below vss, because gate7 then fell with ibias before the tail
+  current started. A PMOS diode from gate7 to ibias replaces it. It
+  conducts only once gate7 is a threshold above ibias, so CB's charge goes
+  into ibias at wake and the diode is off while running. gate7 now peaks
+  35 to 62 mV above avdd on the extracted core.
+* A first hand check of that wake showed no overshoot at all, because it
+  woke the macro before gate7 had charged to avdd through RB (about 1 us).
+  The check now sleeps for 7 us first.
+* At the fall of enable first was clamped at once, CB pulled gate7 down,
+  M7 drove out to avdd and Cf pushed tia1 and exc 0.26 to 0.44 V above
+  avdd. An enable-driven PMOS now ties gate7 to avdd in sleep. It races the
+  clamp on first through CB, and which side wins changes with the corner:
+  a 3 um clamp on first left exc 187 mV above avdd at slow_cold, a 2 um one
+  took ref 87 mV below vss at fast_hot, and clamps of 6 to 12 um did worse.
+  A series switch that opened CB, source switches on M6 and M7 and a weak
+  park of the tail were tried and dropped. The clamps stay at 2 and 1 um.
+* The input pair's well (tail) floated in sleep and was pulled 0.39 to
+  0.60 V below vss by the falling inputs, a forward-biased well. An NMOS
+  clamp parks it on vss in sleep.
+* Transmission gates of 5 by 10 um at the rated lengths loaded the pre
+  line enough to cut the gap from the fall of pre to the first sense
+  switch from 3.59 to 3.19 ns at tt. They keep 4 by 8 um, which gives
+  1.30 kOhm at slow_cold for S2 and S4 (peak 1.85 kOhm on the way to
+  vcmx), under the 1.9 kOhm budget.
+
 1.3 Subtracter
 --------------
 
@@ -109,6 +139,17 @@ schematic made while the block was designed, which were not kept.
   The subtracter's systematic output offset at tt moves from -0.48 to
   -0.61 mV.
 
+* R1 and R2 were doubled to 800 and 400 kOhm, which halves C2 to 8 pF
+  and each tap to 1 pF at the same poles and brings every MIM of the cell
+  within 75 by 75 um (rule MIM.g). The stability bench first read the
+  subtracter's loop with S5 to S7 open, so sense had no DC path and the
+  operating point came from ngspice's transient fallback (review finding
+  26). The core is now held in phase 1 for that loop. Every operating
+  point of that bench still opens with a singular-matrix warning on a
+  midpoint of series rppd and converges by gmin stepping, which is not the
+  fallback; a deck of two rppd in series alone does not show it, and its
+  cause was not traced further.
+
 1.4 Midsupply and bias
 ----------------------
 
@@ -124,18 +165,25 @@ schematic made while the block was designed, which were not kept.
   gap between its gate diodes and its output devices. The replica trim
   brings the static error to about 0.1 mV.
 * Kicks coupled through Cgs and the diode chains into vcm by 8 mV. 6 pF on
-  each gate line and 20 pF on vcm leave about 1.5 mV.
+  each gate line and 20 pF on vcm leave about 1.5 mV. That decoupling is now
+  made of sg13_hv MOS capacitors (below).
 * In power-down, clamping the follower gate to avdd drove the input pair
   backwards and drew 181 uA. That gate is now clamped to vss, which also
   removes a 1.1 V overshoot of vcm at start-up.
 * A PMOS diode whose well is vcm would be forward-biased by the avdd clamp
-  on its gate line. An NMOS switch isolates the diode in power-down.
+  on its gate line. An NMOS switch first isolated the diode in power-down,
+  but the enable edge still joined the gate line, parked at avdd with its
+  6 pF, to the diodes' p+ drains while vcm was near 0 V: 0.84 to 0.94 V of
+  forward bias for about 0.2 us, and vcm overshot by 49 to 84 mV (review
+  finding 21). Both gate_p lines are now clamped to vss in sleep by NMOS
+  switches driven by enb, so no diode drain can rise above its well at
+  either edge, and the isolating switches are gone.
 * An NMOS series switch in the bias cell starved the mirror at slow_cold
   (2.7 uA instead of 10 uA), because its source sits on the 1.8 V cascode
   stack. The switch is a PMOS driven by enb.
 * Without a capacitor on the divider tap, the input pair's Cgs cut the vcm
   loop margin to 51 degrees at slow_cold. 0.5 pF on the tap and 16 pF of
-  Cc give about 70 degrees. 1 pF on the tap slowed vcm's start-up to 6.7 us.
+  Cc gave about 70 degrees. 1 pF on the tap slowed vcm's start-up to 6.7 us.
 * A 4 um divider switch dropped the tap by 1.4 mV, so it is 20 um wide.
 * The midsupply loops close inside the cell, so the stability bench breaks
   them in a probed copy of the cell's netlist, now made in the build from
@@ -153,6 +201,40 @@ schematic made while the block was designed, which were not kept.
   size. A 20 uA vcm follower cut the vcm loop margin to 60 degrees and a
   5 uA amplifier tail slowed vcm's start-up to 7.7 us, so the cell has a
   10 uA tail and a 30 uA follower.
+
+* The bias cell's stack nodes went 0.41 to 0.47 V below vss at the fall of
+  enable. Once the cascode clamp cut the output branches, the falling gate
+  line dragged the floating stack nodes down through the gate capacitance
+  of the mirror devices. A weak clamp on the gate line only slowed it
+  (-0.28 to -0.36 V), so each stack node now has a clamp of its own, which
+  leaves -0.04 V.
+* With 16 pF of Cc, the startup bench's new overshoot measure read 428 mV
+  on vcm at tt (370 mV before the gate_p lines moved). The drive node slews
+  ahead of vcm while the gate-line current sources draw 20 uA through the
+  diodes before the replica loop turns on. Cc is now 32 pF, which gives
+  12 mV and brings vcm within 1 mV 0.3 us sooner.
+* replica_mirror rose 0.09 to 0.12 V above avdd at wake, because replica
+  jumps by about 0.75 V in 30 ns and couples through the Cgd of ML1. A MOS
+  capacitor on replica_gate_n alone left 0.08 V; 0.5 pF from replica_mirror
+  to avdd keeps it within 12 mV of avdd. A second MOS capacitor on
+  replica_gate_p holds it against the dip of vcm when S7 closes, which
+  took it 80 mV below vss.
+* Decoupling moved to MOS capacitors to bring the cell from 44,000 to
+  12,300 um2 of MIM (rule MIM.g and the macro's MIM budget, review finding
+  23). Each is made of 10 by 10 um units with source, drain and bulk on one
+  rail, and only where the gate sits 1 V or more from its body at
+  slow_cold: vcm (1.50 V, NMOS to vss), drive (2.32 V from avdd, PMOS),
+  gate_n (2.57 V, NMOS) and gate_p (2.33 V from avdd, PMOS). The loop node
+  control sits only 1.0 V from avdd, so its capacitor stays MIM, and vcmx
+  keeps two MIM units of 7.5 pF. A PMOS capacitor from vcm to avdd tripled
+  the sleep current (0.091 uA), because vcm decays slowly in sleep and the
+  capacitor drew about 50 nA from avdd for tens of microseconds, so vcm is
+  decoupled to vss alone.
+* The startup bench held precharge high through sleep and started from the
+  operating point of the powered-down cells, which put the TIA input-pair
+  wells at -0.56 V, a state the chip never reaches. Precharge now follows
+  enable, and the bench starts from the power-on ramp with the initial
+  conditions at zero, as the whole-macro benches do.
 
 1.5 Phase generator, level shifter and switches
 -----------------------------------------------
@@ -184,6 +266,50 @@ schematic made while the block was designed, which were not kept.
   returns after p2, the normal phase-2 order, with the plates already on
   vcmx.
 
+* At the rated gate lengths the clock edges of about 0.3 ns kicked the
+  NAND outputs and their stack nodes up to 0.36 V beyond the rails, and the
+  level shifter's latch nodes dipped 0.33 V below vss as its input NMOS
+  released them (found with the stress bench's tight tolerances; at the
+  whole-macro speed settings a floating stack node also drifted to 0.86 V
+  above avdd, which tight tolerances showed to be numerical). Small MIM on
+  c1, c2 and the stack nodes, MIM on the latch nodes, narrower latch
+  pull-ups (0.3 by 1 um) and a slower inb fall now hold them. Putting run
+  on top of the NAND stack instead took the stack node to -0.53 V and was
+  reverted.
+* With en on top of the p2d precharge stack, the stack node's capacitor
+  hung on p2db while the clock ran and cut the gap from p2d's fall to p2's
+  fall to 2.70 ns at ff, -40 C, 3.0 V. pre is now on top.
+* A 3 um en and pre PMOS pair in the p2d gate passed the phases bench but
+  lifted g2_p 0.22 V above avdd in the whole macro at fast_hot, because the
+  macro's enable and precharge edges are faster than the bench's 2.5 pF
+  load on en gives. Only the pre-gated PMOS is widened, to 2 um.
+* At the rated length the level shifter's input NMOS keeps the latch
+  flipping down to 0.9 V of dvdd (below 0.85 V before), and the clock
+  shifter's worst delay grows from 2.69 to 6.58 ns at slow_cold with
+  1.08 V. It keeps the rated length.
+
+* Once the core's switches were lengthened, the phase lines carried more
+  gate charge and the macro's enable and precharge edges (0.4 to 0.5 ns,
+  with clkb falling in 0.21 ns) kicked the p2d gate's stack nodes 0.19 to
+  0.20 V past the rails. A weaker level-shifter output stage slowed en but
+  let the lightly loaded clk line overshoot avdd by 0.17 V on its falling
+  edge, and enb dip 0.14 V below vss through the 30 fF of en-to-enb wiring
+  in the drawn core. The output stages keep their size and the pre-drivers
+  are weak and long instead, so every shifter output follows an edge of
+  about 1 ns.
+* Moving the en and pre PMOS of the p2d gate next to p2db only moved the
+  kick, and the channel charge of about 3 um2 of PMOS gate took p2db to
+  3.76 V at the rise of enable. p2d is now pre + x2·e2 without the en term,
+  because precharge is high only while enable is high, which removes two
+  devices and the node g2_a.
+* Swapping the request pull-ups left x1_a and x2_a at avdd with both PMOS
+  off when p2 or p1 rose, and they floated 0.26 V above avdd. The swap was
+  reverted and 4 by 4 um MIM hold those nodes.
+* The phases bench loaded en with 2.5 pF, which gave slower edges than the
+  macro and hid the kicks above. Its line loads and its copies of S1 and S3
+  now follow the core and the macro, and its edges at fast_hot match the
+  macro's within about 10%.
+
 1.6 Layout of the core
 ----------------------
 
@@ -207,6 +333,11 @@ schematic made while the block was designed, which were not kept.
   tail net in LVS. The strips were lengthened.
 * A saved .mag file in Magic's working folder is read back in place of the
   cell being built, so ``make layout`` starts from an empty folder.
+
+* Extending the avdd tap for the new gate7 clamps left 0.6 um of n-well
+  enclosure against the 0.62 um of NW.e1; the tap now starts 0.8 um in.
+  With a 5 um switch NMOS the gate-channel via pad sat 0.05 um from the
+  gate pad (M1.b); it went away when the width returned to 4 um.
 
 1.7 Benches
 -----------
@@ -257,6 +388,17 @@ schematic made while the block was designed, which were not kept.
   switched in. The kick had not settled in the baseline window (sample 1
   read -2.63 mV of sense-stray shift where -1.16 mV is right). They now
   start at vdd/2.
+
+* The first device-voltage run showed that the fixture's speed settings
+  (reltol 2e-3, chgtol 1e-13) step over the sub-nanosecond spikes at the
+  clock and enable edges: the level shifter's latch dip read -0.18 V
+  there and -0.37 V at reltol 1e-4 and chgtol 1e-15, and a floating stack
+  node of the phase generator drifted to 0.86 V above avdd, which the tight
+  run did not show. The stress and startup benches therefore run at the
+  tight settings, which trtol 1 moves by 3 mV at most.
+* The stress bench's first sleep lasted 3 us, but a floating TIA well took
+  3.5 us after the fall of enable to reach its lowest, in the startup
+  bench at fast_hot. The stress bench now holds 5 us of sleep.
 
 1.8 Model
 ---------
@@ -312,22 +454,43 @@ schematic made while the block was designed, which were not kept.
 2. Open items
 =============
 
-The first two items below stand in ``signoff/pending``; neither has had a
-design attempt yet. The others are limits of the checks made so far and
-have no row.
+The first item below stands in ``signoff/pending`` and has had no design
+attempt yet. The others are limits of the checks made so far and have no
+row.
 
 * At the crossed corners of 3.6 V and 125 C (ss, and ff with wcs
-  passives), the core's tracking gap is 2.85 to 2.98 mV against the
-  project's 2.8 mV, and its sense-stray shift -8.95 to -9.09 mV against
-  7.5 mV (``doc/verification.rst``, section 4). The larger packets of 3.6 V
+  passives), the core's tracking gap is 2.85 to 2.96 mV against the
+  project's 2.8 mV, and its sense-stray shift -8.29 to -8.37 mV against
+  7.5 mV (run X1, ``doc/verification.rst``, section 4). The larger packets of 3.6 V
   ramp the TIA outputs faster while the GBW is lowest. More GBW at the same
   phase margin (a wider tail, about 0.1 mW more at tt) is the expected fix;
   the whole macro was not run at those corners.
-* At -40 C and 3.0 V with ff, sf, fs or ss and bcs passives, the phase
-  bench's gap from p2d's fall to p1's rise after a release of precharge with
-  the clock high is 2.35 to 2.99 ns against 3 ns. The sequencer never
-  releases precharge with the clock high; gating p1 with p2db in the
-  generator would order the two by logic rather than by delay.
+* The phase gaps at the crossed corners are met since the clock cells were
+  redrawn (3.64 to 7.83 ns, run X1). The gap after a release of precharge
+  with the clock high is still ordered by delay, not by logic.
+* The exc-stray shift at slow_cold with Cx = 5 pF grew from -0.18 mV
+  (run S6) to -4.06 mV (run S9) against 15 mV. S2 at its rated length has
+  1.30 kOhm at vcmx and up to 1.85 kOhm on the way at slow_cold, close to
+  the 1.9 kOhm of the plate-switch budget, so 17 pF on exc settles over
+  only about seven time constants of the window. That cause is expected
+  from the resistance and was not confirmed by a separate run; a wider S2
+  costs gate charge on p2d and the pre-to-sense gap.
+* The device-voltage rows hold with about 5 mV to spare (3.695 V against
+  3.7 V at fast_hot, run S9). The worst devices are the level shifters'
+  latch PMOS, whose latch node dips 94 mV below vss on the fast input edge
+  from the sequencer's driver. The divider switch of the midsupply lifts
+  its drain 0.15 V above avdd at the fall of enable, which sets the
+  worst junction of the macro.
+* The stress bench runs at fast_hot alone, with the fall of wake in
+  phase 1 and no second wake after sleep. A hand run with the fall in
+  phase 2 and a second wake at 21 us kept ref, sense and exc within -0.09
+  and +0.006 V, but it is not a row. No bench drops wake during START,
+  where p2d now stays high until pre falls, a few nanoseconds, and the
+  phases bench's precharge-hold windows start 0.2 us after the rise of
+  precharge, so a glitch at the edge itself is not judged there.
+* At the rated gate length the level shifter flips down to a dvdd of
+  0.9 V, against 1.08 V at slow_cold, and the clock shifter's worst delay
+  is 7.8 ns at slow_cold and 1.08 V (hand runs of the phases deck).
 * OpenSTA does not time the AND gate that makes clk_run, because the gated
   clock only reaches an output port, so the check of the gate's enable
   against the fall of clk is not in the flow's hold slack. The latch output
@@ -337,8 +500,8 @@ have no row.
   while clk is low, so the enable can only change in the low phase.
 * The flow's figures use its own nominal-RC extraction. The fast corner's
   hold slack of 0.10 ns (run S6) is the figure that minimum RC would move.
-* The startup and midsupply_loop benches start their transients from an
-  operating point, which at some corners converged only through ngspice's
-  transient fallback (``doc/verification.rst``, section 1). Starting them
-  from a power-on ramp with the initial conditions at zero, as the
-  whole-macro benches do, would remove that dependence.
+* The midsupply_loop bench starts its transient from an operating point,
+  which at some corners converged only through ngspice's transient
+  fallback (``doc/verification.rst``, section 1). The startup bench now
+  starts from a power-on ramp with the initial conditions at zero, as the
+  whole-macro benches do.

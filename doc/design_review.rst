@@ -282,7 +282,11 @@ with the work named in its fix and has no row yet.
        well (vcm) was still near 0 V, 0.84 to 0.94 V for about 0.2 us, and
        vcm overshot by 49 to 84 mV.
      - serious
-     - MIDSUPPLY_FIX
+     - Both gate_p lines are clamped to vss in sleep by NMOS switches
+       driven by enb, so no diode drain rises above its well at either
+       edge. Every other node that a junction sees in sleep is parked too:
+       the bias cell's stack nodes, the TIA input pair's well and gate7,
+       and the core's reference plate.
      - ``junction_startup`` and ``vcm_overshoot`` (bias and midsupply from
        power-down and back, every corner); ``junction_macro`` (whole
        macro, fast_hot)
@@ -293,7 +297,12 @@ with the work named in its fix and has no row yet.
        supply goes to 3.6 V. In a wake at fast_hot CB lifted gate7 of the
        TIA output PMOS to 4.01 V.
      - serious
-     - GATE_FIX
+     - Every sg13_hv device is drawn at its rated length, with the
+       switches resized against the on-resistance budget. gate7 is
+       held by a PMOS diode to the ibias node at wake and tied to avdd in
+       sleep. Small MIM on the fast nodes of the phase generator and the
+       level shifter hold them within the rails at the clock and enable
+       edges. The datasheet states the 3.3 V rating.
      - ``device_vgs``, ``device_vgd``, ``device_vds`` and ``device_vgb``
        (whole macro over a wake, running and sleep at fast_hot, at most
        avdd + 0.1 V); ``tests/test_devices.py`` (every sg13_hv gate at its
@@ -304,7 +313,11 @@ with the work named in its fix and has no row yet.
        macro held 157,400 um2 of MIM, 90% of what rule MIM.gR recommends
        for a whole chip.
      - serious
-     - MIM_FIX
+     - The subtracter's R1 and R2 are doubled to 800 and 400 kOhm,
+       which halves C2 to 8 pF and its taps to 1 pF, and the midsupply's
+       decoupling of vcm, drive, gate_n and gate_p moves to sg13_hv MOS
+       capacitors. The macro holds 114,631 um2 of MIM, every device
+       within 75 by 75 um.
      - ``tests/test_devices.py`` (every MIM within 75 by 75 um, the macro
        within 120,000 um2); the area table of the datasheet; DRC of the
        drawn core. The other blocks are drawn later.
@@ -331,7 +344,9 @@ with the work named in its fix and has no row yet.
        fallback, because the bench opened S5 to S7 and left sense without
        a DC path.
      - minor
-     - SUBTRACTER_LOOP_FIX
+     - The stability bench holds the core in phase 1 while the
+       subtracter's loop is read, so sense has a DC path and the
+       operating point converges without the fallback.
      - ``stability_subtractor``
    * - 27
      - Antenna. The drawn core's en line (357 um of Metal4 to 0.8 um2 of

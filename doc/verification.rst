@@ -37,6 +37,27 @@ Each whole-macro deck writes its waveform into its run folder, and
 tested in ``tests/test_measure.py`` on signals with known answers, in both
 orders where it picks a worst, and on missing or garbled input.
 
+The stress and startup benches write every node voltage to a binary raw
+file instead. ``capwake.stress`` reads the run's own deck and netlist
+(``run.sp`` and the files that it includes), finds every MOS with its four
+terminals under the names that ngspice gives them, and takes over the whole
+record the largest gate-source, gate-drain, drain-source and gate-bulk
+voltage, the largest forward bias of any source, drain or n-well junction
+(against the substrate at vss), and the largest excursion of any MOS
+terminal beyond the rails. Its log lists the device and time of each worst
+figure. A netlist with a cell that is neither defined nor a kit passive, a
+missing node or a cut raw file fails the bench. ``tests/test_stress.py``
+holds its known answers. signoff checks no voltages across devices, so
+these rows are the project's own check.
+
+Two checks of the netlists run with the project's tests, after the build.
+``tests/test_devices.py`` holds every sg13_hv gate at the length that the
+kit's process specification rates at 3.3 V (0.6 um NMOS, 0.5 um PMOS),
+every MIM within 75 by 75 um (rule MIM.g of the kit's layout rules), and
+the macro's MIM within 120,000 um2, counted with each cell's placements by
+``capwake/devices.py``, which also prints the area table of the
+datasheet.
+
 .. list-table::
    :header-rows: 1
    :widths: 14 30 30 26
@@ -72,14 +93,25 @@ orders where it picks a worst, and on missing or garbled input.
      - 30 us, current averaged over the last 10 us
      - current_ua, logic_na (dvdd)
    * - startup
-     - bias and midsupply from power-down
-     - transient
-     - bias_us, vcm_us, vcmx_us
+     - bias and midsupply from a power-on ramp, with the core and the
+       subtracter as loads, through a wake and back into sleep
+     - 20 us: enable rises at 2 us and falls at 16 us; every node saved
+       from 1.6 us, tight tolerances
+     - bias_us, vcm_us, vcmx_us, vcm_overshoot_mv, and from the raw file
+       (``capwake.stress``) junction_v and the device voltages
+   * - stress
+     - whole macro, Cx of 0 and 5 pF, at fast_hot
+     - 22 us: wake at 2 us, START, 4 us of running, wake falls at 17 us,
+       5 us of sleep; every node saved from 1.6 us, tight tolerances
+     - vgs_max_v, vgd_max_v, vds_max_v, vgb_max_v, junction_v,
+       rail_excess_v (``capwake.stress``)
    * - stability
      - capwake_core (extracted), subtractor, midsupply at the operating
-       point, switches held in phase 1, phase 2 and precharge
+       point; the TIAs and the midsupply with the switches held in phase 1,
+       phase 2 and precharge, the subtracter with the core in phase 1
      - .ac to 1 GHz
-     - tia_pm_deg, subtractor_pm_deg, midsupply_pm_deg
+     - tia_pm_deg, subtractor_pm_deg, midsupply_pm_deg (each the lowest
+       over its states and output levels)
    * - core_stability
      - capwake_core alone, extracted by signoff from the drawn GDS
        (``signoff/capwake_core.toml``)
@@ -118,17 +150,18 @@ orders where it picks a worst, and on missing or garbled input.
      - synthesis to routing, then timing at each Liberty corner
      - setup_slack_ns, hold_slack_ns, violations, leakage_nw
 
-signoff notes that stability, startup and midsupply_loop reached some of
-their operating points only through ngspice's transient fallback, after
-gmin and source stepping had failed. In runs S5 and S6 these were, in stability,
-the subtracter running at the upper output level at tt and at all three
-levels at slow_cold; their margins lie within 0.4 degrees of the same
-levels in precharge, whose operating points converged directly, so they
-were read as settled. In startup (slow_cold) and midsupply_loop (tt and
-slow_cold) the fallback found the state from which the transient starts.
-Those two benches were not rerun from a power-on ramp to compare, so their
-starting state is only as good as ngspice's transient fallback
-(``doc/design_notes.rst``, section 2).
+In run S9 signoff notes one operating point that converged only through
+ngspice's transient fallback, after gmin and source stepping had failed:
+the powered-down start of midsupply_loop at slow_cold. The bench then
+wakes both copies, precharges them and runs 20 periods before it reads the
+last, so the fallback only sets the sleep state from which they wake; the
+reason that stepping fails on it was not traced. The stability bench
+reached every operating point directly once its subtracter loop was read
+with the core held in phase 1 (before, with S5 to S7 open, sense had no DC
+path and the subtracter's points came from the fallback). Each of its
+operating points still opens with a singular-matrix warning and converges
+by gmin stepping. The startup bench now starts from a power-on ramp with
+the initial conditions at zero and needs no operating point.
 
 2. Settled values
 =================
@@ -245,18 +278,19 @@ The ripple over the last 2 us moved by 0.016 mV at most. The sleep bench
 at fast_hot, which includes the same settings, gives 0.02686 uA and
 0.26 nA of logic leakage, as before them.
 
-The whole of ``.ci/run`` on a clean clone (run S6, section 6) took 141.9
-CPU-minutes (8,515 s of user and system time of all its processes, from
-``/usr/bin/time``) and 21 minutes of wall time on 8 cores, against the
+The whole of ``.ci/run`` on a clean clone (run S9, section 6) took 148.7
+CPU-minutes (8,923 s of user and system time of all its processes, from
+``/usr/bin/time``) and 22 minutes of wall time on 8 cores, against the
 budget of 200. The table gives each bench's runs, simulated microseconds
 of whole macro and minutes from the start to the end of each run
 (``python3 -m capwake.cost build/signoff/capwake
 build/signoff/capwake_core``). Each ngspice run is one thread, so these
 minutes bound each simulation bench's CPU time; the flow runs OpenROAD on
 up to two threads, and one flow run took 92 CPU-seconds in 75 s (section
-9). The minutes add up to 141.5 against the measured 141.9, which also
-holds the builds, DRC, LVS and extraction. Runs S2, S3 and S5 gave 128.3,
-131.2 and 139.4 CPU-minutes in all. The model's block runs take about 3
+9). The minutes add up to 148.8 against the measured 148.7; the builds,
+DRC, LVS and extraction take seconds beside them, and other work shared
+the machine for part of the run. Runs S2, S3, S5 and S6 gave 128.3, 131.2,
+139.4 and 141.9 CPU-minutes in all. The model's block runs take about 3
 seconds of each transfer run.
 
 .. list-table::
@@ -270,55 +304,59 @@ seconds of each transfer run.
    * - transfer (command: block runs and whole macro)
      - 6
      - 1,146
-     - 48.1
+     - 46.5
    * - baseline
      - 16
      - 899
-     - 34.0
+     - 32.3
    * - wake
      - 6
      - 692
-     - 27.6
-   * - flow (command, OpenROAD)
-     - 3
-     - -
-     - 5.5
+     - 29.5
    * - fault small_miller_capacitor (stability)
      - 3
      - .ac
-     - 5.3
+     - 6.7
+   * - stability
+     - 3
+     - .ac
+     - 6.6
+   * - flow (command, OpenROAD)
+     - 3
+     - -
+     - 5.6
    * - fault replica_length (midsupply_loop)
      - 3
      - transient
      - 4.7
-   * - stability
-     - 3
-     - .ac
-     - 4.4
    * - midsupply_loop
      - 3
      - transient
-     - 3.7
+     - 4.7
    * - core_gap
      - 3
      - transient
+     - 3.7
+   * - stress (fast_hot, Cx of 0 and 5 pF)
+     - 2
+     - 44
      - 2.8
    * - model (command: block runs and 42 us of whole macro)
      - 3
      - 126
-     - 1.8
+     - 2.1
    * - phases
      - 3
      - transient
-     - 1.3
+     - 1.6
    * - startup
      - 3
      - transient
-     - 1.2
+     - 0.7
    * - core_stability (capwake_core.toml)
      - 3
      - .ac
-     - 0.6
+     - 0.7
    * - sleep
      - 1
      - 30
@@ -326,7 +364,7 @@ seconds of each transfer run.
    * - opamp_gain
      - 3
      - DC
-     - 0.1
+     - 0.2
    * - noise
      - 3
      - .noise
@@ -337,10 +375,19 @@ seconds of each transfer run.
      - 0.0
    * - all benches
      -
-     - 2,893
-     - 141.5
+     - 2,937
+     - 148.8
 
-On a 2-core machine the same run needs about 71 minutes of wall time plus
+The stress and startup benches run at tight tolerances (reltol 1e-4,
+chgtol 1e-15), because the whole-macro settings step over the
+sub-nanosecond spikes that those benches judge. On the stress bench at
+fast_hot with Cx = 0 (run S9's deck rerun by hand with trtol 1 in place of
+xtrtol 7, outside the repository) no figure moved by more than 2.3 mV, and
+the worst, Vgd, read 3.6974 against 3.6951 V. The stability bench grew
+from 4.4 to 6.6 minutes because the midsupply's loops are now read in
+three states.
+
+On a 2-core machine the same run needs about 75 minutes of wall time plus
 the builds, inside the two-hour limit. signoff runs the logic command once
 for each corner although it has no_corners; each run now logs into its own
 folder, because three runs that shared one log file made one of them fail
@@ -424,17 +471,51 @@ vcm_us, the time for vcm to settle, has no row and stays inside the 10 us of
 START. The precharge and sleep flags of the phases bench held at every
 crossing.
 
-The misses stand in ``signoff/pending`` under keys of the project's own
-(``crossings:ROW:CORNER``):
+After the repairs of review findings 21 to 23 (rated gate lengths, the
+redrawn clock cells, the sleep parks of the core), the phases and core_gap
+benches were rerun at the crossings with ``signoff sim`` on commit
+df92a53 (run X1, outside CI). The other blocks' benches were not rerun.
 
-* phase_gap at ff, ss, sf and fs with -40 C and 3.0 V: 2.35 to 2.99 ns
-  against 3 ns. The smallest gap is from p2d's fall to p1's rise after
-  precharge is released with the clock high, a case the bench makes on
-  purpose but the sequencer never does: clk_run stays low through START and
-  its first pulse comes half a period after the release. Every gap of the
-  running phases is larger.
-* tia_gap (2.98 and 2.85 mV against 2.8 mV) and core_sense_shift (-8.95 and
-  -9.09 mV against 7.5 mV) at ss, 125 C, 3.6 V and at ff with wcs passives,
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Corner
+     - min_gap_ns (3)
+     - gap_mv (2.8)
+     - core sense_shift_mv (7.5)
+   * - ss, 125 C, 3.6 V
+     - 7.83
+     - 2.96 (miss)
+     - -8.29 (miss)
+   * - ff, -40 C, 3.0 V
+     - 3.64
+     - not run
+     - not run
+   * - ss, -40 C, 3.0 V, bcs passives
+     - 4.40
+     - not run
+     - not run
+   * - ff, 125 C, 3.6 V, wcs passives
+     - 6.66
+     - 2.85 (miss)
+     - -8.37 (miss)
+   * - sf, -40 C, 3.0 V
+     - 4.54
+     - not run
+     - not run
+   * - fs, -40 C, 3.0 V
+     - 4.63
+     - not run
+     - not run
+
+Every phase gap is now met at every crossing, with the precharge and sleep
+flags held, so the four phase_gap rows left ``signoff/pending``. Two
+misses stand there under keys of the project's own
+(``crossings:ROW:CORNER``), with the figures of run X1:
+
+* tia_gap (2.96 and 2.85 mV against 2.8 mV) and core_sense_shift (-8.29 and
+  -8.37 mV against 7.5 mV) at ss, 125 C, 3.6 V and at ff with wcs passives,
   125 C, 3.6 V. Both rows are the project's halves of the 15 mV stray_sense
   budget; 3.6 V makes the largest packets and the fastest output ramps at
   the lowest GBW. The whole macro was not run there.
@@ -498,6 +579,23 @@ held in phase 1, referred to the input through the ideal sensitivity
   and for capwake_core, 140.6 CPU-minutes (8,437 s), 21 minutes of wall
   time on 8 cores; 77 tests passed; every figure of ``values.csv`` equals
   S7's.
+* S9: ``.ci/run`` on a clean clone of commit e756ad1 (the repairs of review
+  findings 21 to 23 and 25 and 26: junctions parked at every edge of
+  enable, rated gate lengths, the redrawn clock cells, MIM units and MOS
+  decoupling, the subtracter's doubled R1 and R2, the stress bench and the
+  startup bench's junction rows), with an empty HOME and CI=true: exit 0,
+  SIGNOFF PASS for capwake (spec 39 of 39, goals, faults 3 of 3) and for
+  capwake_core (pex, LVS, DRC, spec, fault); 148.7 CPU-minutes (8,923 s),
+  22 minutes of wall time on 8 cores; 108 tests passed. The README, the
+  datasheet and sections 3 and 7 use S9. The commits after e756ad1 change
+  documents, the plots and the value parser of ``capwake/devices.py``
+  (its tests ran).
+* X1: the phases bench at the six crossed corners and core_gap at the two
+  crossed corners of 3.6 V and 125 C, ``signoff sim`` with
+  ``benches/crossings/crossings.toml`` on commit df92a53 (section 4).
+* X2: the model bench at tt on a copy of commit df92a53 with
+  ``tests/faults/replica_length.patch`` applied, ``signoff sim`` outside CI
+  (section 10).
 
 7. Model
 ========
@@ -711,15 +809,13 @@ it rebuilds and reruns one row.
      - Row that catches it
    * - small_miller_capacitor
      - subtracter's Cc typed 4 um instead of 40 um
-     - stability_subtractor
+     - stability_subtractor (-2.1 to 4.9 degrees in run S9)
    * - replica_length
      - vcmx driver's replica NMOS drawn 2 um long, its output device 1 um;
        moves the model's vcmx term, and with it the model's offset at
-       Cx = Cs from -0.40 to -31.6 mV and its sensitivity from 397.9 to
-       391.7 mV/pF at tt (``signoff sim`` of the model bench on a patched
-       copy)
-     - vcmx_error (25.8 mV at tt in a ``signoff sim`` run of the patched
-       copy)
+       Cx = Cs from -0.40 mV (run S9) to -31.6 mV (run X2) and its
+       sensitivity from 397.9 to 391.7 mV/pF at tt
+     - vcmx_error (24.5 to 27.8 mV over the corners in run S9)
    * - cf_row_typo (``signoff/capwake_core.toml``)
      - the second row of the Cf array typed BAABAAAB instead of BAABBAAB,
        so one unit of TIA2's Cf is wired to TIA1

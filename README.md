@@ -48,9 +48,9 @@ core is drawn by one Magic Tcl script, `layout/capwake_core.tcl`.
 | opamp | xschem | Two-stage Miller amplifier, PMOS input pair, class-AB output stage, power-down |
 | cmos_switch | xschem | Transmission gate with half-size dummies on both sides |
 | capwake_core | SPICE, drawn | Two TIAs with Rf, Cf and precharge switches, S1 to S7, Cs |
-| subtractor | xschem | Two-stage Miller amplifier with R1 = 400 kOhm, R2 = 200 kOhm, C2 = 16 pF; the reference leg's C2 goes to vss and 2 pF at each R1 tap |
-| midsupply | xschem | rhigh divider, vcm buffer, class-AB vcmx follower with replica trim |
-| bias | xschem | Series switch at ibias, cascoded mirror to four branches |
+| subtractor | xschem | Two-stage Miller amplifier with R1 = 800 kOhm, R2 = 400 kOhm, C2 = 8 pF; the reference leg's C2 goes to vss and 1 pF at each R1 tap |
+| midsupply | xschem | rhigh divider, vcm buffer, class-AB vcmx follower with replica trim, MOS decoupling |
+| bias | xschem | Series switch at ibias, cascoded mirror to four branches, 0.5 pF holds on the TIA gate lines |
 | phase_gen | xschem | Four-phase non-overlap generator and switch drivers |
 | level_shifter | xschem | 1.2 V to avdd shifter |
 | capwake | SPICE | Top level |
@@ -66,7 +66,7 @@ domain.
 | avdd | supply | 3.0 to 3.6 V | Analog supply |
 | dvdd | supply | 1.2 V | Level-shifter inputs |
 | vss | ground | | Ground and substrate |
-| ibias | input | | 10 uA bench current sunk into the macro |
+| ibias | input | | 10 uA sunk into the macro from a source outside it, whose reference the chip powers down in sleep |
 | clk_run | input | dvdd | Gated 2 MHz clock from the sequencer |
 | enable | input | dvdd | High powers every path |
 | precharge | input | dvdd | High shorts Cf and C2, holds the plates on vcmx, opens S5 and S6 and parks sense on vcm through S7 |
@@ -76,51 +76,56 @@ domain.
 
 ## 3. Results
 
-The figures below come from run S6, `.ci/run` on a clean clone of commit
-960c618 with an empty HOME (`doc/verification.rst`, section 6). The core (both TIAs, S1 to S7,
+The figures below come from run S9, `.ci/run` on a clean clone of commit
+e756ad1 with an empty HOME (`doc/verification.rst`, section 6). The core (both TIAs, S1 to S7,
 Cs) is simulated from its drawn layout, extracted with Magic; the other
 blocks from their schematics with estimated wire loads, since they are not
 drawn. stability_tia, tia_gap, core_sense_shift and noise use the same
 extraction; opamp_a0_swing and opamp_a0_mid read the opamp's schematic. Each
 figure is the worst over the corners that the row runs at, and a row that is
 not met stands in `signoff/pending` with its reason. Only a run whose last
-line reads SIGNOFF PASS is signed off; S6 ends in SIGNOFF PASS for capwake
+line reads SIGNOFF PASS is signed off; S9 ends in SIGNOFF PASS for capwake
 and for capwake_core, and its four planted faults are caught. The whole of
-`.ci/run` took 141.9 CPU-minutes.
+`.ci/run` took 148.7 CPU-minutes.
 
-| Row | Limit | Run S6 (extracted core) | State |
+| Row | Limit | Run S9 (extracted core) | State |
 |---|---|---|---|
-| function_tt | 0.22 to 0.379 V/V | 0.3007 to 0.3013 | met |
-| function | 0.22 to 0.379 V/V | 0.2495 to 0.3608 | met |
-| wake_settle | 100 us | 42.2 to 57.6 us | met |
-| wake_ripple | 5 mV pk-pk | 0.209 mV (fast_hot, Cx = 0) | met |
+| function_tt | 0.22 to 0.379 V/V | 0.3007 to 0.3016 | met |
+| function | 0.22 to 0.379 V/V | 0.2497 to 0.3611 | met |
+| wake_settle | 100 us | 42.3 to 57.1 us | met |
+| wake_ripple | 5 mV pk-pk | 0.154 mV (fast_hot, Cx = 5 pF) | met |
 | ready_time | 100 us | 81.25 us | met |
-| ready_margin | 0 us or more | 23.7 us (slow_cold, Cx = 0) | met |
-| active_power | 3.2 mW at tt | 2.05 mW | met |
-| sensitivity | 290 to 500 mV/pF | 353.9 to 446.7 | met |
-| sensitivity_stretch (stretch) | 356.4 to 435.6 mV/pF | 353.9 (fast_hot, -40 C) and 446.7 (slow_cold, 125 C) outside | missed, printed |
-| linearity | 1% of 1.98 V | 0.112% | met |
-| stray_exc | 15 mV | -0.18 to +0.23 mV | met |
-| stray_sense | 15 mV | -8.03 to +6.58 mV | met |
-| baseline | 50 mV, 16 samples | -12.3 to +4.3 mV | met |
-| stray_sense_mismatch | 15 mV, 16 samples | -3.87 to +2.52 mV | met |
-| goal stray_sense_sum | 15 mV | 11.9 mV | met |
-| sleep_current | 1 uA at fast_hot | 0.0268 uA (dvdd leakage 0.26 nA) | met |
-| stability_tia | 55 degrees | 73.1 degrees | met |
-| stability_subtractor | 55 degrees | 68.2 degrees | met |
-| stability_midsupply | 55 degrees | 66.4 degrees | met |
-| startup | 10 us | 0.075 us | met |
+| ready_margin | 0 us or more | 23.6 us (slow_cold, Cx = 0) | met |
+| active_power | 3.2 mW at tt | 2.06 mW | met |
+| sensitivity | 290 to 500 mV/pF | 354.0 to 446.9 | met |
+| sensitivity_stretch (stretch) | 356.4 to 435.6 mV/pF | 354.0 (fast_hot, -40 C) and 446.9 (slow_cold, 125 C) outside | missed, printed |
+| linearity | 1% of 1.98 V | 0.119% | met |
+| stray_exc | 15 mV | -4.06 to +0.08 mV | met |
+| stray_sense | 15 mV | -7.21 to +5.34 mV | met |
+| baseline | 50 mV, 16 samples | -8.6 to +3.0 mV | met |
+| stray_sense_mismatch | 15 mV, 16 samples | -2.32 to +2.92 mV | met |
+| goal stray_sense_sum | 15 mV | 10.1 mV | met |
+| sleep_current | 1 uA at fast_hot | 0.0220 uA (dvdd leakage 0.045 nA) | met |
+| stability_tia | 55 degrees | 79.5 degrees | met |
+| stability_subtractor | 55 degrees | 67.7 degrees | met |
+| stability_midsupply | 55 degrees, lowest of phase 1, phase 2 and precharge | 71.8 degrees | met |
+| startup | 10 us | 0.70 us | met |
+| junction_startup (bias and midsupply, every corner) | 0.3 V | 0.134 V | met |
+| vcm_overshoot | 50 mV | 7.6 mV | met |
+| device_vgs, device_vgd, device_vds, device_vgb (whole macro, fast_hot) | 3.7 V | 3.695 V | met |
+| junction_macro (whole macro, fast_hot) | 0.3 V | 0.154 V | met |
+| rail_excess (printed) | none | 0.154 V | printed |
 | noise (stretch, .noise estimate) | 10 fF rms | 0.053 fF rms | met |
 | opamp_a0_swing, opamp_a0_mid | 60 dB, 70 dB | 73.5 dB, 86.6 dB | met |
-| tia_gap | 2.8 mV | 2.38 mV | met |
-| core_sense_shift | 7.5 mV | -6.48 mV | met |
-| vcmx_error | 1 mV | 0.37 mV | met |
-| vcm_step (stretch, printed) | none | 6.5 to 8.3 mV | printed |
-| phase_gap | 3 ns | 3.59 ns | met |
+| tia_gap | 2.8 mV | 2.40 mV | met |
+| core_sense_shift | 7.5 mV | -6.08 mV | met |
+| vcmx_error | 1 mV | 0.41 mV | met |
+| vcm_step (stretch, printed) | none | 5.3 to 5.4 mV | printed |
+| phase_gap | 3 ns | 5.17 ns | met |
 | phase_precharge_hold, phase_sleep_low | 1 | 1, 1 | met |
 | logic_bench, logic_reset | 0 | 0, 0 | met |
-| model_agreement (model against transistors) | 20 mV | 2.10 to 2.75 mV | met |
-| average_current (model, printed) | none | 5.76 to 6.23 uA at 1% of 10 ms | printed |
+| model_agreement (model against transistors) | 20 mV | 1.79 to 2.46 mV | met |
+| average_current (model, printed) | none | 5.59 to 6.28 uA at 1% of 10 ms | printed |
 | flow_setup, flow_hold (routed sequencer) | 0 ns or more | 249.42 ns, 0.100 ns | met |
 | flow_routing | 0 | 0 | met |
 | logic_leakage (routed sequencer, printed) | none | 87.0 nW at 125 C | printed |
@@ -136,10 +141,17 @@ transistors. The sequencer is taken through the stock OpenROAD flow for
 ihp-sg13g2 by `flow/run.py`.
 
 The drawn core (`signoff/capwake_core.toml`) passes DRC and LVS and its
-own limits in S6 (SIGNOFF PASS), and its planted layout fault is caught.
-Outside CI, the block benches at the crossed corners miss phase_gap,
-tia_gap and core_sense_shift at a few crossings; those misses stand in
-`signoff/pending` and in `doc/verification.rst`, section 4. The open design
+own limits in S9 (SIGNOFF PASS), and its planted layout fault is caught.
+Outside CI, the core's bench at two crossed corners (3.6 V and 125 C)
+misses tia_gap and core_sense_shift; those misses stand in
+`signoff/pending` and in `doc/verification.rst`, section 4.
+
+Every sg13_hv gate is drawn at the length that the kit's process
+specification rates at 3.3 V (0.6 um NMOS, 0.5 um PMOS), and the stress
+bench holds every MOS within avdd + 0.1 V over a wake, running and sleep.
+Operation at 3.6 V, which the supply range requires, is above that 3.3 V
+rating. Every MIM is a unit of 75 by 75 um or less, 114,631 um2 in all
+(`python3 -m capwake.devices`, checked by `tests/test_devices.py`). The open design
 work is kept in `doc/design_notes.rst`, the review findings and their
 coverage in `doc/design_review.rst`, and the benches, windows and simulation
 cost in `doc/verification.rst`.
