@@ -488,6 +488,12 @@ row.
   where p2d now stays high until pre falls, a few nanoseconds, and the
   phases bench's precharge-hold windows start 0.2 us after the rise of
   precharge, so a glitch at the edge itself is not judged there.
+* On the design of run S9, the whole-macro speed settings and reltol
+  1e-4 differ at slow_cold by about one charge packet at the release of
+  precharge: out lies up to 34 mV apart near 19 us and the difference
+  decays with Rf·Cf, to about 0.3 mV at the end of the base window
+  (``doc/verification.rst``, section 3). It was not traced which packet
+  differs, nor how far settle_us at slow_cold moves with it.
 * At the rated gate length the level shifter flips down to a dvdd of
   0.9 V, against 1.08 V at slow_cold, and the clock shifter's worst delay
   is 7.8 ns at slow_cold and 1.08 V (hand runs of the phases deck).

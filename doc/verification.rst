@@ -278,6 +278,20 @@ The ripple over the last 2 us moved by 0.016 mV at most. The sleep bench
 at fast_hot, which includes the same settings, gives 0.02686 uA and
 0.26 nA of logic leakage, as before them.
 
+The same check was repeated on the design of run S9, with run S9's wake
+decks at vsense = -1 cut at 40 us and rerun by hand with the kept settings
+and with reltol 1e-4 (run folders outside the repository). At tt and
+fast_hot the 0.5 us averages of out from 15 to 40 us lie within 1.8 and
+1.9 mV of the reference, largest near 18 us and under 0.3 mV by 38 us. At
+slow_cold they differ by up to 34 mV near 19 us, a step that appears at
+the release of precharge and then decays with Rf·Cf (6.5 mV at 38.5 us).
+Its size is that of one charge packet on Cf, halved by the subtracter, so
+the two settings appear to differ by one packet at the first clock edge.
+At the end of the base window (62 us at slow_cold) that decay leaves about
+0.3 mV. Which packet differs, and how far it moves settle_us at slow_cold,
+was not traced; the settings stay as they are, and the gap is listed in
+``doc/design_notes.rst``, section 2.
+
 The whole of ``.ci/run`` on a clean clone (run S9, section 6) took 148.7
 CPU-minutes (8,923 s of user and system time of all its processes, from
 ``/usr/bin/time``) and 22 minutes of wall time on 8 cores, against the
@@ -654,8 +668,7 @@ model's figures and the mean avdd current at a 1% duty cycle of 10 ms:
 sync and START as measured, running until 100 us, asleep for the rest.
 
 The model agreed with the transistor transfer within the figures below
-(model_agreement_mv, limit 20 mV) in run S6; a ``signoff sim`` run of the
-transfer bench at commit f4760f1 and run S5 gave the same figures:
+(model_agreement_mv, limit 20 mV) in run S9:
 
 .. list-table::
    :header-rows: 1
@@ -666,21 +679,21 @@ transfer bench at commit f4760f1 and run S5 gave the same figures:
      - 125 C
      - Largest difference at
    * - tt
-     - 2.63 mV
-     - 2.44 mV
+     - 2.46 mV
+     - 2.09 mV
      - Cx = 0
    * - slow_cold
-     - 2.75 mV
-     - 2.10 mV
+     - 2.24 mV
+     - 1.79 mV
      - Cx = 0
    * - fast_hot
-     - 2.45 mV
-     - 2.64 mV
+     - 2.21 mV
+     - 2.02 mV
      - Cx = 0
 
-At every run the model's out at Cx = 0 lies 2.1 to 2.8 mV below the
+At every run the model's out at Cx = 0 lies 1.8 to 2.5 mV below the
 transistors', and at the other points within 1.2 mV, so the model's
-sensitivity is 0.12 to 0.14% high (``doc/design_notes.rst``, section 1.8).
+sensitivity is 0.05 to 0.14% high (``doc/design_notes.rst``, section 1.8).
 
 8. Long records on the model
 ============================
@@ -694,9 +707,10 @@ over its last three cycles with its second and third harmonics, and each
 step's settled value is the mean of its last 100 us. The figures below
 come from ``make records`` at commit f4760f1 (corner supplies, so the sine's
 gain error holds the spread of Rf and the supply of each corner against
-0.99 V at 3.3 V); the same records from the model parameters of run S6
+0.99 V at 3.3 V). The same records from the model parameters of run S9
 (``python3 -m capwake.records build/signoff/capwake/spec/model``) are
-identical.
+identical but for the noise about the fit, 91.6, 74.8 and 114.5 uV rms,
+which follows the .noise estimate of that run's held block run.
 
 .. list-table::
    :header-rows: 1
