@@ -492,8 +492,10 @@ row.
   1e-4 differ at slow_cold by about one charge packet at the release of
   precharge: out lies up to 34 mV apart near 19 us and the difference
   decays with Rf·Cf, to about 0.3 mV at the end of the base window
-  (``doc/verification.rst``, section 3). It was not traced which packet
-  differs, nor how far settle_us at slow_cold moves with it.
+  (``doc/verification.rst``, section 3). The whole wake at reltol 1e-4
+  moves settle_us at slow_cold from 57.13 to 57.63 us and every other wake
+  figure by 0.2 mV or less (run X3). It was not traced which packet
+  differs.
 * At the rated gate length the level shifter flips down to a dvdd of
   0.9 V, against 1.08 V at slow_cold, and the clock shifter's worst delay
   is 7.8 ns at slow_cold and 1.08 V (hand runs of the phases deck).

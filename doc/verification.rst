@@ -288,9 +288,14 @@ the release of precharge and then decays with Rf·Cf (6.5 mV at 38.5 us).
 Its size is that of one charge packet on Cf, halved by the subtracter, so
 the two settings appear to differ by one packet at the first clock edge.
 At the end of the base window (62 us at slow_cold) that decay leaves about
-0.3 mV. Which packet differs, and how far it moves settle_us at slow_cold,
-was not traced; the settings stay as they are, and the gap is listed in
-``doc/design_notes.rst``, section 2.
+0.3 mV. The whole slow_cold wake deck at vsense = -1, rerun by hand at
+reltol 1e-4 (run X3), gives settle_us 57.63 against 57.13 us in run S9,
+ready_margin_us 23.12 against 23.63 us, fs_ratio 0.36105 against 0.36107,
+ripple 0.047 against 0.042 mV, exc_shift -0.06 against +0.06 mV and
+sense_shift -4.87 against -4.67 mV. The settings stay as they are, since
+every figure keeps its margin, but settle_us and ready_margin_us at
+slow_cold carry about 0.5 us of this error. Which packet differs was not
+traced (``doc/design_notes.rst``, section 2).
 
 The whole of ``.ci/run`` on a clean clone (run S9, section 6) took 148.7
 CPU-minutes (8,923 s of user and system time of all its processes, from
@@ -607,6 +612,9 @@ held in phase 1, referred to the input through the ideal sensitivity
 * X1: the phases bench at the six crossed corners and core_gap at the two
   crossed corners of 3.6 V and 125 C, ``signoff sim`` with
   ``benches/crossings/crossings.toml`` on commit df92a53 (section 4).
+* X3: run S9's slow_cold wake deck at vsense = -1 rerun by hand with
+  reltol 1e-4 in place of the whole-macro settings, outside the repository
+  (section 3).
 * X2: the model bench at tt on a copy of commit df92a53 with
   ``tests/faults/replica_length.patch`` applied, ``signoff sim`` outside CI
   (section 10).
