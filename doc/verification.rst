@@ -612,12 +612,12 @@ held in phase 1, referred to the input through the ideal sensitivity
 * X1: the phases bench at the six crossed corners and core_gap at the two
   crossed corners of 3.6 V and 125 C, ``signoff sim`` with
   ``benches/crossings/crossings.toml`` on commit df92a53 (section 4).
-* X3: run S9's slow_cold wake deck at vsense = -1 rerun by hand with
-  reltol 1e-4 in place of the whole-macro settings, outside the repository
-  (section 3).
 * X2: the model bench at tt on a copy of commit df92a53 with
   ``tests/faults/replica_length.patch`` applied, ``signoff sim`` outside CI
   (section 10).
+* X3: run S9's slow_cold wake deck at vsense = -1 rerun by hand with
+  reltol 1e-4 in place of the whole-macro settings, outside the repository
+  (section 3).
 
 7. Model
 ========
