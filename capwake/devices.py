@@ -9,7 +9,7 @@ from pathlib import Path
 
 from capwake.bench import BenchError, parse_value
 from capwake.blocks import ROOT
-from capwake.netlist import NetlistError, logical_lines, nodes_and_model
+from capwake.netlist import NetlistError, nodes_and_model, read_logical
 
 NETLISTS = [ROOT / "spice" / "capwake.spice", ROOT / "spice" / "capwake_core.spice"]
 CELL_NETLISTS = ROOT / "build" / "netlist"
@@ -37,13 +37,10 @@ def read_cells(paths):
     """Body of every subcircuit in the netlists, by cell name."""
     cells, current = {}, None
     for path in paths:
-        path = Path(path)
-        if not path.is_file():
-            raise DeviceError(f"no netlist {path}")
         try:
-            lines = logical_lines(path.read_text())
+            lines = read_logical(path)
         except NetlistError as error:
-            raise DeviceError(f"{path}: {error}") from None
+            raise DeviceError(str(error)) from None
         for fields in lines:
             if fields[0] == ".subckt":
                 current = fields[1]

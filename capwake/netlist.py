@@ -59,6 +59,17 @@ def logical_lines(text):
     return [line.lower().split() for line in lines]
 
 
+def read_logical(path):
+    """Logical lines of a netlist file; a missing or garbled file fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise NetlistError(f"no netlist {path}")
+    try:
+        return logical_lines(path.read_text())
+    except NetlistError as error:
+        raise NetlistError(f"{path}: {error}") from None
+
+
 def nodes_and_model(fields):
     """Nodes, model and parameters of an instance line."""
     positional = [field for field in fields[1:] if "=" not in field]

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from capwake.netlist import NetlistError, logical_lines, nodes_and_model
+from capwake.netlist import NetlistError, nodes_and_model, read_logical
 
 
 class StressError(Exception):
@@ -97,12 +97,10 @@ def read_deck(path):
     """Logical lines of a deck and of the local files it includes, without
     its control block; model libraries are left to the simulator."""
     path = Path(path)
-    if not path.is_file():
-        raise StressError(f"no deck {path}")
     try:
-        lines = logical_lines(path.read_text())
+        lines = read_logical(path)
     except NetlistError as error:
-        raise StressError(f"{path}: {error}") from None
+        raise StressError(str(error)) from None
     result, control = [], False
     for fields in lines:
         keyword = fields[0]

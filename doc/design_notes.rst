@@ -112,6 +112,24 @@ schematic made while the block was designed, which were not kept.
   1.30 kOhm at slow_cold for S2 and S4 (peak 1.85 kOhm on the way to
   vcmx), under the 1.9 kOhm budget.
 
+* At the fall of enable with p1 high, vcm collapses while S5 is still
+  closed, and TIA1's input and sense followed it down by about 0.3 V. ref,
+  floating in sleep with S3 and S4 open, followed sense through Cs to
+  0.254 V below vss at fast_hot (stress bench), which put 3.85 V across the
+  S3 dummy's gate. NMOS parks driven by enb now hold ref, sense and exc at
+  vss in sleep, ordered so that each hold is stiffer than the pull on the
+  node that it couples to: ref (4 by 0.6 um), sense (0.6 by 0.6 um), exc
+  (0.3 by 10 um, about 10 uA through Cx). ref now stays within 0.1 V of
+  vss. A hand run with enable falling in phase 2 and a second wake kept
+  the three nodes within -0.09 and +0.006 V.
+* With the parks in place the worst device of the stress bench was the
+  TIA2 tail source at the rise of enable: ib_tia2 rose 0.09 V above avdd
+  (the en edge coupled through the opamp's ibias clamp and the wiring)
+  while the tail was still held at vss, 3.702 V against the 3.7 V row.
+  0.5 pF from each TIA gate line to avdd in the bias cell holds the kick
+  (3.694 V, run S9) and slows the bias start-up from 0.08 to at most
+  0.70 us, against 10 us.
+
 1.3 Subtracter
 --------------
 
@@ -338,6 +356,10 @@ schematic made while the block was designed, which were not kept.
   enclosure against the 0.62 um of NW.e1; the tap now starts 0.8 um in.
   With a 5 um switch NMOS the gate-channel via pad sat 0.05 um from the
   gate pad (M1.b); it went away when the width returned to 4 um.
+
+* The long-gate PCell of the exc park (L = 10 um) puts its gate-contact
+  row 0.09 um above the drain via pad (M1.b). The via now sits 0.35 um
+  below the device with a Metal1 strap up to the drain.
 
 1.7 Benches
 -----------

@@ -83,7 +83,7 @@ def test_deck_without_mos_fails(tmp_path):
 
 
 def test_missing_deck_fails(tmp_path):
-    with pytest.raises(StressError, match="no deck"):
+    with pytest.raises(StressError, match="no netlist"):
         stress.read_deck(tmp_path / "run.sp")
 
 
