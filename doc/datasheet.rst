@@ -195,7 +195,10 @@ The macro is specified for the conditions below.
      - 3.3 V typical
    * - dvdd
      - 1.08 to 1.32 V
-     - 1.2 V typical
+     - 1.2 V typical. dvdd must be within its range before avdd rises,
+       and while avdd is up. With avdd up and dvdd absent the level
+       shifters come up high, so the macro runs in precharge and draws
+       milliamperes from avdd until dvdd rises.
    * - Temperature
      - -40 to 125 C
      -
@@ -223,10 +226,10 @@ include that branch.
 
 The kit's process specification (sections 2.4 and 2.5) rates sg13_hv gates
 at 3.3 V at 27 C, for gate lengths of 0.6 um (NMOS) and 0.5 um (PMOS) or
-more. Every sg13_hv device of the macro is drawn at least that long, and no
-node leaves the rails by more than the device-voltage rows of section 4.8
-allow. Operation at 3.6 V, which the supply range above requires, is above
-that 3.3 V rating.
+more. Every sg13_hv device of the macro is drawn at least that long.
+Section 4.8 gives the voltages across the devices for the wake that was
+run, and the uses that exceed them. Operation at 3.6 V, which the supply
+range above requires, is above that 3.3 V rating.
 
 Every figure of section 4 is judged at the three corners below, unless its
 table says otherwise. The transfer runs each process corner at 3.3 V and at
@@ -641,15 +644,17 @@ from the model bench at each corner's own supply.
 4.8 Device voltages and junctions
 ---------------------------------
 
-No MOS of the macro sees more than avdd + 0.1 V between any two of its
-terminals, and no source, drain or well junction is forward-biased by more
-than 0.3 V, at any edge of enable, precharge or the clock. The stress
-testbench runs the whole macro at fast_hot through a wake, 4 us of running,
-a fall of wake in phase 1 and 5 us of sleep, and takes every MOS terminal
-from the saved waveform at tight tolerances. The startup testbench takes
-the bias and the midsupply with their loads through a wake and back into
-sleep at every corner. signoff checks no voltages across devices, so these
-rows are the project's own.
+The whole-macro device and junction rows were run at fast_hot, for a wake
+within microseconds of power-on with the logic inputs driven through
+1 kOhm and 1 ns edges. The stress testbench raises wake 0.5 us after a
+power-on ramp from zero, runs the macro for 4 us, drops wake in phase 1
+and holds 5 us of sleep, at Cx of 0 and 5 pF, and takes every MOS terminal
+from the saved waveform at tight tolerances. Within that wake no MOS sees
+more than avdd + 0.1 V between any two of its terminals, and no source,
+drain or well junction is forward-biased by more than 0.3 V. The startup
+testbench takes the bias and the midsupply with their loads through a wake
+and back into sleep at every corner. signoff checks no voltages across
+devices, so these rows are the project's own.
 
 .. list-table:: Device voltages and junction bias, run S9
    :header-rows: 1
@@ -661,13 +666,15 @@ rows are the project's own.
      - slow_cold
      - fast_hot
      - Source
-   * - Largest Vgs, Vgd, Vds or Vgb of any MOS, whole macro (V)
-     - 3.7 at fast_hot
-     - not run
-     - not run
+   * - Largest Vgs, Vgd, Vds or Vgb of any MOS, whole macro, a wake
+       after power-on (V)
+     - avdd + 0.1 (3.7 at fast_hot)
+     - fails with kit logic cells on the inputs
+     - fails with kit logic cells on the inputs
      - 3.695 (Vgd), Cx = 0 and 5 pF
      - extracted core
-   * - Largest junction forward bias, whole macro (V)
+   * - Largest junction forward bias, whole macro, a wake after
+       power-on (V)
      - 0.3
      - not run
      - not run
@@ -685,7 +692,8 @@ rows are the project's own.
      - 5.5
      - 0.0
      - schematic, core extracted
-   * - Largest excursion of a MOS terminal beyond the rails, whole macro (V)
+   * - Largest excursion of a MOS terminal beyond the rails, whole
+       macro, a wake after power-on (V)
      -
      - not run
      - not run
@@ -699,6 +707,16 @@ the drain of the midsupply's divider switch, whose node rises about
 0.15 V above avdd as the switch opens at the fall of enable. Against the
 same run with trtol 1 in place of the whole-macro setting, no figure moves
 by more than 3 mV.
+
+These rows do not hold for every use of the macro. After a sleep of tens
+of milliseconds at 125 C, leakage has lifted out1 and the TIA1 input close
+to avdd (out2 stays near vss, because its leg goes to vcm), and the rise of
+enable kicks them above it, so the device row fails and the junction bias
+exceeds the figure given. At ss with wcs passives, 3.6 V and 125 C, outside
+the corners of section 3, out1 is kicked further and the junction row fails
+as well. With kit logic cells driving the inputs, whose edges are faster
+than 1 kOhm and 1 ns, the device row fails at each of the three corners,
+also for a wake soon after power-on.
 
 5. Wake sequence
 ================

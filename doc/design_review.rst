@@ -263,7 +263,8 @@ shown on a run or in the design files.
 The macro, signed off with its core drawn, was read at transistor level by
 reviewers of the circuits, the testbenches, the drawn core and the
 structure, and the plan for the modes and the drawn blocks was read again.
-Findings 21 to 37 came from that reading. A row marked open is taken up
+Findings 21 to 37 came from that reading, and finding 38 from a later
+reading of the datasheet and README. A row marked open is taken up
 with the work named in its fix and has no row yet.
 
 .. list-table::
@@ -432,3 +433,9 @@ with the work named in its fix and has no row yet.
      - Open: the codes change only in sleep, and ext_ref passes through
        the sequencer, which re-runs START and SETTLE.
      - open
+   * - 38
+     - No supply order was given, and the device and junction rows were
+       stated for every use.
+     - moderate
+     - Supply order stated, and rows narrowed to a wake after power-on.
+     - datasheet, sections 3 and 4.8

@@ -64,7 +64,7 @@ domain.
 | Pin | Direction | Level | Function |
 |---|---|---|---|
 | avdd | supply | 3.0 to 3.6 V | Analog supply |
-| dvdd | supply | 1.2 V | Level-shifter inputs |
+| dvdd | supply | 1.2 V | Level-shifter inputs. dvdd must be within its range before avdd rises, and while avdd is up. With avdd up and dvdd absent the level shifters come up high, so the macro runs in precharge and draws milliamperes from avdd until dvdd rises |
 | vss | ground | | Ground and substrate |
 | ibias | input | | 10 uA sunk into the macro from a source outside it, whose reference the chip powers down in sleep |
 | clk_run | input | dvdd | Gated 2 MHz clock from the sequencer |
@@ -112,9 +112,9 @@ and for capwake_core, and its four planted faults are caught. The whole of
 | startup | 10 us | 0.70 us | met |
 | junction_startup (bias and midsupply, every corner) | 0.3 V | 0.134 V | met |
 | vcm_overshoot | 50 mV | 7.6 mV | met |
-| device_vgs, device_vgd, device_vds, device_vgb (whole macro, fast_hot) | 3.7 V | 3.695 V | met |
-| junction_macro (whole macro, fast_hot) | 0.3 V | 0.154 V | met |
-| rail_excess (printed) | none | 0.154 V | printed |
+| device_vgs, device_vgd, device_vds, device_vgb (whole macro, fast_hot, a wake after power-on) | 3.7 V | 3.695 V | met |
+| junction_macro (whole macro, fast_hot, a wake after power-on) | 0.3 V | 0.154 V | met |
+| rail_excess (printed, a wake after power-on) | none | 0.154 V | printed |
 | noise (stretch, .noise estimate) | 10 fF rms | 0.053 fF rms | met |
 | opamp_a0_swing, opamp_a0_mid | 60 dB, 70 dB | 73.5 dB, 86.6 dB | met |
 | tia_gap | 2.8 mV | 2.40 mV | met |
@@ -147,8 +147,12 @@ misses tia_gap and core_sense_shift; those misses stand in
 `signoff/pending` and in `doc/verification.rst`, section 4.
 
 Every sg13_hv gate is drawn at the length that the kit's process
-specification rates at 3.3 V (0.6 um NMOS, 0.5 um PMOS), and the stress
-bench holds every MOS within avdd + 0.1 V over a wake, running and sleep.
+specification rates at 3.3 V (0.6 um NMOS, 0.5 um PMOS). The stress bench
+holds every MOS within avdd + 0.1 V at fast_hot for a wake within
+microseconds of power-on, with the logic inputs driven through 1 kOhm and
+1 ns edges. After a sleep of tens of milliseconds at 125 C, or with kit
+logic cells driving the inputs, the device row fails (datasheet, section
+4.8).
 Operation at 3.6 V, which the supply range requires, is above that 3.3 V
 rating. Every MIM is a unit of 75 by 75 um or less, 114,631 um2 in all
 (`python3 -m capwake.devices`, checked by `tests/test_devices.py`). The open design
