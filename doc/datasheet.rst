@@ -644,17 +644,18 @@ from the model bench at each corner's own supply.
 4.8 Device voltages and junctions
 ---------------------------------
 
-The whole-macro device and junction rows were run at fast_hot, for a wake
-within microseconds of power-on with the logic inputs driven through
-1 kOhm and 1 ns edges. The stress testbench raises wake 0.5 us after a
-power-on ramp from zero, runs the macro for 4 us, drops wake in phase 1
-and holds 5 us of sleep, at Cx of 0 and 5 pF, and takes every MOS terminal
-from the saved waveform at tight tolerances. Within that wake no MOS sees
-more than avdd + 0.1 V between any two of its terminals, and no source,
-drain or well junction is forward-biased by more than 0.3 V. The startup
-testbench takes the bias and the midsupply with their loads through a wake
-and back into sleep at every corner. signoff checks no voltages across
-devices, so these rows are the project's own.
+The whole-macro device and junction rows were run at fast_hot by the
+stress testbench, which raises wake 0.5 us after a power-on ramp from zero,
+with the logic inputs driven through 1 kOhm and 1 ns edges, runs the macro
+for 4 us, drops wake in phase 1 and holds 5 us of sleep, at Cx of 0 and
+5 pF. It takes every MOS terminal from the waveform saved at tight
+tolerances from 1.6 us, after the supply ramp. Within that window no MOS
+sees more than avdd + 0.1 V between any two of its terminals, and no
+source, drain or well junction is forward-biased by more than 0.3 V. The
+startup testbench takes the bias and the midsupply with their loads through
+a wake and back into sleep at every corner, saved over the same window.
+signoff checks no voltages across devices, so these rows are the project's
+own.
 
 .. list-table:: Device voltages and junction bias, run S9
    :header-rows: 1
@@ -670,7 +671,8 @@ devices, so these rows are the project's own.
        after power-on (V)
      - avdd + 0.1 (3.7 at fast_hot)
      - fails with kit logic cells on the inputs
-     - fails with kit logic cells on the inputs
+     - fails at the midsupply's divider switch, and with kit logic cells
+       on the inputs
      - 3.695 (Vgd), Cx = 0 and 5 pF
      - extracted core
    * - Largest junction forward bias, whole macro, a wake after
@@ -680,7 +682,8 @@ devices, so these rows are the project's own.
      - not run
      - 0.154
      - extracted core
-   * - Largest junction forward bias, bias and midsupply (V)
+   * - Largest junction forward bias, bias and midsupply, after the
+       supply ramp (V)
      - 0.3
      - 0.106
      - 0.134
@@ -716,7 +719,11 @@ exceeds the figure given. At ss with wcs passives, 3.6 V and 125 C, outside
 the corners of section 3, out1 is kicked further and the junction row fails
 as well. With kit logic cells driving the inputs, whose edges are faster
 than 1 kOhm and 1 ns, the device row fails at each of the three corners,
-also for a wake soon after power-on.
+also for a wake soon after power-on. At slow_cold the midsupply's divider
+switch sees more than avdd + 0.1 V at the fall of enable even with the
+testbench's drive. On the supply ramp itself, which neither testbench
+saves, the midsupply's vcm-well diodes are forward-biased by more than the
+junction rows allow.
 
 5. Wake sequence
 ================

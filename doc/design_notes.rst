@@ -510,6 +510,22 @@ row.
   where p2d now stays high until pre falls, a few nanoseconds, and the
   phases bench's precharge-hold windows start 0.2 us after the rise of
   precharge, so a glitch at the edge itself is not judged there.
+* Three uses that the stress bench does not run fail, as datasheet
+  section 4.8 states. In a long sleep at 125 C nothing holds out1 and the
+  TIA1 input, so leakage lifts them towards avdd and the rise of enable
+  kicks them above it. Kit logic cells on the inputs give the level
+  shifters faster edges than the bench's 1 kOhm and 1 ns, which pull the
+  latch nodes further below vss. With avdd up and dvdd absent the shifters
+  come up high and the macro runs in precharge (datasheet, section 3).
+  Neither junction bench saves the supply ramp (both start at 1.6 us),
+  on which the midsupply's vcm-well diodes are forward-biased, and at
+  slow_cold the divider switch sees more than avdd + 0.1 V at the fall of
+  enable. These two come from findings 38, 39 and 42 of the review of the
+  reliability repairs, not from a run of the project. The expected fixes are a park of out1 and
+  the TIA1 input through enb, as for ref, sense and exc, latch nodes held
+  against faster edges, a defined power-up state of the shifters, and
+  device and junction benches saved from t = 0 at every corner that wake
+  from the sleep operating point through kit buffer cells.
 * On the design of run S9, the whole-macro speed settings and reltol
   1e-4 differ at slow_cold by about one charge packet at the release of
   precharge: out lies up to 34 mV apart near 19 us and the difference

@@ -263,9 +263,11 @@ shown on a run or in the design files.
 The macro, signed off with its core drawn, was read at transistor level by
 reviewers of the circuits, the testbenches, the drawn core and the
 structure, and the plan for the modes and the drawn blocks was read again.
-Findings 21 to 37 came from that reading, and finding 38 from a later
+Findings 21 to 37 came from that reading, and finding 47 from a later
 reading of the datasheet and README. A row marked open is taken up
-with the work named in its fix and has no row yet.
+with the work named in its fix and has no row yet. Findings 38 to 46, from
+the review of the reliability repairs, are not listed here yet and are
+open.
 
 .. list-table::
    :header-rows: 1
@@ -433,9 +435,9 @@ with the work named in its fix and has no row yet.
      - Open: the codes change only in sleep, and ext_ref passes through
        the sequencer, which re-runs START and SETTLE.
      - open
-   * - 38
+   * - 47
      - No supply order was given, and the device and junction rows were
        stated for every use.
      - moderate
      - Supply order stated, and rows narrowed to a wake after power-on.
-     - datasheet, sections 3 and 4.8
+     - datasheet, sections 3 and 4.8, and README

@@ -110,7 +110,7 @@ and for capwake_core, and its four planted faults are caught. The whole of
 | stability_subtractor | 55 degrees | 67.7 degrees | met |
 | stability_midsupply | 55 degrees, lowest of phase 1, phase 2 and precharge | 71.8 degrees | met |
 | startup | 10 us | 0.70 us | met |
-| junction_startup (bias and midsupply, every corner) | 0.3 V | 0.134 V | met |
+| junction_startup (bias and midsupply, every corner, after the supply ramp) | 0.3 V | 0.134 V | met |
 | vcm_overshoot | 50 mV | 7.6 mV | met |
 | device_vgs, device_vgd, device_vds, device_vgb (whole macro, fast_hot, a wake after power-on) | 3.7 V | 3.695 V | met |
 | junction_macro (whole macro, fast_hot, a wake after power-on) | 0.3 V | 0.154 V | met |
@@ -151,8 +151,8 @@ specification rates at 3.3 V (0.6 um NMOS, 0.5 um PMOS). The stress bench
 holds every MOS within avdd + 0.1 V at fast_hot for a wake within
 microseconds of power-on, with the logic inputs driven through 1 kOhm and
 1 ns edges. After a sleep of tens of milliseconds at 125 C, or with kit
-logic cells driving the inputs, the device row fails (datasheet, section
-4.8).
+logic cells driving the inputs, the device row fails, and the supply ramp
+itself is judged by no row (datasheet, section 4.8).
 Operation at 3.6 V, which the supply range requires, is above that 3.3 V
 rating. Every MIM is a unit of 75 by 75 um or less, 114,631 um2 in all
 (`python3 -m capwake.devices`, checked by `tests/test_devices.py`). The open design
